@@ -1,0 +1,1 @@
+"""Design and measurement code of the fletsub ADC channel."""

@@ -1,0 +1,1 @@
+"""Block sizing from the device tables and the channel's budgets."""
