@@ -1,0 +1,68 @@
+.subckt comp_coarse VIP VIN VRP VRN CKC Q QB IBN VDDA VSS
+
+* preamp tails, 3 units each for 15 uA
+xtaila ta IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailb tb IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pairs
+* 45 um2 sets the offset, w/l 23 leaves 100 mV on the tail at tap -4 (ff)
+xinap cn VIP ta VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1.4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xinar cp VRP ta VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1.4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xinbn cp VIN tb VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1.4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+xinbr cn VRN tb VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1.4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+
+* cascodes, gate on vdda
+* lvt keeps cn and cp high enough for the pair at tap 132 (ss)
+* 6 um2 for their share of the offset
+xcasn outn VDDA cn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcasp outp VDDA cp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* loads, 27 kohm for a 0.4 V drop
+* a larger drop leaves the cascode in triode after a full-scale sample
+xloadn VDDA outn VSS sky130_fd_pr__res_high_po_0p69 l=56
+xloadp VDDA outp VSS sky130_fd_pr__res_high_po_0p69 l=56
+
+* output caps for the strobe charge, small so a full-scale sample clears in time
+xcapn outn VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcapp outp VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+cw_outn outn VSS 2f
+cw_outp outp VSS 2f
+
+* strongarm
+xsatail tail CKC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* inputs, standard vt for its matching
+xsainp dp outp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xsainn dn outn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* cross pair longer than in comp_fine, which has the tighter decision time
+xsanp lp ln dp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsann ln lp dn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsapp lp ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsapn ln lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* resets, long and weak so their mismatch is not felt at ff
+xrslp lp CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsln ln CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsdp dp CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsdn dn CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_lp lp VSS 1f
+cw_ln ln VSS 1f
+
+* output buffers
+* the latch nodes must not see the sr latch state, which biases the decision
+xbfpp sp lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfpn sp lp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfnp sn ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfnn sn ln VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nor sr latch
+xqp1 qa sn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqp2 Q QB qa VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn1 Q sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqn2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqbp1 qba sp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqbp2 QB Q qba VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqbn1 QB sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xqbn2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cw_q Q VSS 2f
+cw_qb QB VSS 2f
+
+.ends comp_coarse
