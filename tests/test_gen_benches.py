@@ -1,0 +1,69 @@
+import re
+
+import pytest
+
+from fletsub import gen_benches
+from fletsub.metrics import LSB
+
+
+def source(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    values = re.findall(r"([-\d.]+)n", line)
+    return [float(value) * 1e-9 for value in values]
+
+
+def decks():
+    return {name: gen_benches.deck(name, **settings) for name, settings in gen_benches.BENCHES.items()}
+
+
+@pytest.mark.parametrize("name", ["convert", "ramp80", "ramp20"])
+def test_clock_runs_at_twice_the_sample_rate_with_half_duty(name):
+    period = gen_benches.BENCHES[name]["period"]
+    delay, rise, fall, width, repeat = source(decks()[name], "vck")
+    assert repeat == pytest.approx(period / 2)
+    assert width + (rise + fall) / 2 == pytest.approx(period / 4)
+    assert delay + rise / 2 == pytest.approx(gen_benches.FIRST_Q0)
+
+
+@pytest.mark.parametrize("name", ["convert", "ramp20"])
+def test_reset_ends_before_a_q2_and_sync_covers_q0_to_q2(name):
+    period = gen_benches.BENCHES[name]["period"]
+    text = decks()[name]
+    release = source(text, "vrst")[0]
+    q0 = gen_benches.FIRST_Q0
+    phase = ((release - q0) % period) / period
+    assert 0.25 < phase < 0.5
+    sync = source(text, "vsync")
+    start = (sync[0] + sync[1]) / 2
+    stop = (sync[2] + sync[3]) / 2
+    assert ((start - q0) % period) / period == pytest.approx(0, abs=0.02)
+    assert stop - start == pytest.approx(period / 2, rel=0.02)
+
+
+def test_staircase_holds_each_level_a_period_from_q0():
+    points = gen_benches.staircase([0.1, -0.2], 12.5e-9, +1)
+    pairs = [(float(t[:-1]) * 1e-9, float(v)) for t, v in zip(points.split()[0::2], points.split()[1::2])]
+    assert pairs[1] == (pytest.approx(gen_benches.FIRST_Q0), pytest.approx(0.30))
+    assert pairs[2] == (pytest.approx(gen_benches.FIRST_Q0 + 200e-12), pytest.approx(0.35))
+    assert pairs[4] == (pytest.approx(gen_benches.FIRST_Q0 + 12.5e-9 + 200e-12), pytest.approx(0.20))
+    negative = gen_benches.staircase([0.1], 12.5e-9, -1).split()
+    assert float(negative[-1]) == pytest.approx(0.25)
+
+
+def test_levels_lie_at_code_centres():
+    assert gen_benches.level(0) == pytest.approx(-0.5 + LSB / 2)
+    assert gen_benches.level(127) == pytest.approx(0.5 - LSB / 2)
+
+
+def test_convert_levels_alternate_across_mid_scale_with_full_jumps():
+    codes = gen_benches.CONVERT_CODES
+    assert len(codes) == 16
+    assert all((a < 64) != (b < 64) for a, b in zip(codes, codes[1:]))
+    assert max(abs(a // 8 - b // 8) for a, b in zip(codes, codes[1:])) == 15
+
+
+def test_meta_matches_the_record():
+    text = decks()["ramp80"]
+    assert "echo samples 128 >> meta.txt" in text
+    assert "wrdata supply.txt" in text
+    assert "wrdata supply.txt" not in decks()["convert"]
