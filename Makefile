@@ -1,0 +1,53 @@
+PYTHON ?= python3
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL := build/rtl
+
+.PHONY: all rtl benches cells tables sizing test requirements signoff clean
+
+all: rtl benches cells
+
+rtl: $(RTL)/ctrl_phase.sp $(RTL)/ctrl_merge.vvp
+
+$(RTL)/sky130_fd_sc_hd__tt_025C_1v80.lib: $(LIBERTY)
+	mkdir -p $(RTL)
+	cp $< $@
+
+$(RTL)/ctrl_phase.json: rtl/ctrl_phase.sv flow/synth_phase.ys $(RTL)/sky130_fd_sc_hd__tt_025C_1v80.lib
+	TMPDIR=/tmp yosys -q -l $(RTL)/synth_phase.log flow/synth_phase.ys
+
+$(RTL)/ctrl_phase.sp: $(RTL)/ctrl_phase.json fletsub/netlist.py
+	$(PYTHON) -m fletsub.netlist $< ctrl_phase $@
+
+$(RTL)/ctrl_merge.vvp: rtl/ctrl_merge_cosim.sv rtl/ctrl_merge.sv
+	mkdir -p $(RTL)
+	iverilog -g2012 -o $@ $^
+
+# the committed benches must equal what their generator writes
+benches:
+	mkdir -p build/benches
+	$(PYTHON) -m fletsub.gen_benches --out build/benches
+	for f in build/benches/*.sp; do cmp $$f benches/$$(basename $$f) || exit 1; done
+
+# so must the generated reference ladder
+cells:
+	mkdir -p build/cells
+	$(PYTHON) -m fletsub.gen_refladder --out build/cells
+	for f in refladder refladder_legs; do cmp build/cells/$$f.sp cells/$$f.sp || exit 1; done
+
+tables:
+	$(PYTHON) -m fletsub.devices --out build/tables --work build/tables/runs
+
+sizing: tables
+	$(PYTHON) -m fletsub.sizing --tables build/tables
+
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: requirements
+	$(PYTHON) -m pytest -q tests
+
+signoff: requirements all
+	signoff run signoff/fletsub.toml
+
+clean:
+	rm -rf build

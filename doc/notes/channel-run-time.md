@@ -1,0 +1,29 @@
+# Whole-channel runs four times over their CPU estimate
+
+The first convert run at tt took about 40 CPU-minutes against the plan's 5 to
+9, and ramp80 and ramp20 would have passed their 90-minute time-out. A 60 ns
+piece of convert with `rusage all` gave 1119 accepted and 333 rejected time
+points, 5.2 Newton iterations a point, 14132 circuit equations and about 50 ms
+an iteration: 25 ms to load the devices, 16 ms to factor and 7.5 ms to solve.
+
+Cause: ngspice 45 ran every deck with SPARSE 1.3 ("Using SPARSE 1.3 as Direct
+Linear Solver" in each run log). The channel's matrix, with the body and
+junction nodes of about 2,800 BSIM4 devices, fills in badly under it, so
+factor and solve took as long as the device load.
+
+Fix: the configuration's [spice] options select KLU. The same 25 ns piece
+took 61 s with KLU against 129 s with SPARSE 1.3, with nearly the same time
+points (267 and 274 accepted). Gear integration was tried as well and was
+slower (68 s, 337 accepted points), so the benches keep the trapezoidal rule.
+What is left is mostly device load, about 23 ms an iteration.
+
+After run S1 two more settings were measured on the same 60 ns piece of
+convert (KLU in every case): device bypass (`bypass=1` in the [spice]
+options) took it from 140 s to 121 s, because the selector's idle gates are
+not re-evaluated, and a 2 ns print step, which is also ngspice's largest time
+step, took it to 107 s. A larger Newton limit (itl4 = 40) changed nothing, so
+the rejected points are rejected by truncation error, not by Newton. A
+250 ns piece of ramp20 ran as fast with an 8 ns print step as with 2 ns, so
+all three whole-channel benches keep 2 ns. The whole convert bench at tt then
+took 11.7 CPU-minutes alone on the machine, with the same codes and the same
+0.83 LSB as in S1.

@@ -1,0 +1,19 @@
+# End followers cannot shrink for the low-power budget
+
+At tt the channel drew 8.98 mW at 80 MS/s and 2.63 mW at 20 MS/s (short
+development runs of the whole channel over six samples, schematic, whose decks
+were not kept), so the low-power mode was over its 2.5 mW
+limit. The ladder's end followers were the largest share that could move, so
+they were cut from 24 and 16 fingers to 12 and 12 (still at the channel's
+current density).
+
+Result: refsettle at tt went from 1.55 mV to 10.6 mV at the fine strobe.
+
+Cause: after a jump from sub-range 0 to 15 the fifteen RFP lines draw their
+charge from the top of the ladder, and the top follower can source only its
+current source; halving it more than doubles the slewing time, so the tail of
+the settling starts late.
+
+Fix: none within this budget. The followers were put back to 24 and 16
+fingers, and the low-power power row stays open. A lower-impedance end driver
+is the way out, and it is an architecture change.
