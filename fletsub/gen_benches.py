@@ -16,7 +16,6 @@ VREFB = 0.0344
 VCM = 0.30
 EDGE_IN = 200e-12
 EDGE_CLOCK = 100e-12
-TSTEP = 2e-9          # print step and largest time step of the transient
 FIRST_Q0 = 4e-9
 WARMUP = 4
 CONVERT_CODES = [3, 124, 13, 114, 22, 105, 31, 96, 40, 87, 49, 78, 58, 69, 61, 66]
@@ -119,9 +118,7 @@ def deck(name, title, period, speed, codes, warmup, power):
     if power:
         lines.append(f"save {supplies}")
     lines += [
-        # the print step is also ngspice's largest time step; 2 ns lets the quiet
-        # stretches run in long steps, while every source edge sets a breakpoint
-        f"tran {ns(TSTEP)} {ns(stop)}",
+        f"tran {ns(period / 25)} {ns(stop)}",
         "wrdata codes.txt v(inp_s) v(inn_s) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)",
     ]
     if power:

@@ -33,9 +33,8 @@ All figures are from the schematic (no block is drawn yet), with junction areas
 and estimated wire loads, from the runs named. Pending rows are listed in
 `signoff/pending` with their figures.
 
-Run S1 is `signoff run signoff/fletsub.toml` of 2026-12-20, 22:24 to 23:56 UTC,
-on eight cores, with KLU and a print step of T/25, before device bypass and the
-2 ns print step were set. The CI run of the committed project repeats every
+Run S1 is `signoff run signoff/fletsub.toml` of 2026-12-20, 22:24 UTC to 00:10 UTC the next day,
+on eight cores, with the committed benches and options. The CI run of the committed project repeats every
 row; its figures are in `build/signoff/fletsub/report.json` after `make signoff`.
 
 | Row | Limit | tt | ss (1.71 V) | ff (1.89 V) | Source | State |

@@ -5,10 +5,9 @@ Each run is one ngspice thread, so its wall time in the sign-off run is its
 CPU time. The times below are from run S1 (`signoff run signoff/fletsub.toml`,
 2026-12-20 22:24 UTC, eight runs side by side on eight cores), at tt unless
 named, measured from each run's command file to its last log line. S1 used KLU
-without device bypass and a print step of T/25; see
-notes/channel-run-time.md for what changed after it. With bypass and the
-2 ns print step, convert at tt took 11.7 CPU-minutes alone on the machine
-(same codes as in S1).
+and a print step of T/25; see
+notes/channel-run-time.md for the settings that were tried after it and not
+kept. The committed benches and options are those of S1.
 
 | Bench | What it runs | CPU a run (S1) |
 |---|---|---|

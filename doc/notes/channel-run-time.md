@@ -19,11 +19,16 @@ What is left is mostly device load, about 23 ms an iteration.
 
 After run S1 two more settings were measured on the same 60 ns piece of
 convert (KLU in every case): device bypass (`bypass=1` in the [spice]
-options) took it from 140 s to 121 s, because the selector's idle gates are
-not re-evaluated, and a 2 ns print step, which is also ngspice's largest time
-step, took it to 107 s. A larger Newton limit (itl4 = 40) changed nothing, so
-the rejected points are rejected by truncation error, not by Newton. A
-250 ns piece of ramp20 ran as fast with an 8 ns print step as with 2 ns, so
-all three whole-channel benches keep 2 ns. The whole convert bench at tt then
-took 11.7 CPU-minutes alone on the machine, with the same codes and the same
-0.83 LSB as in S1.
+options) took it from 140 s to 121 s, and a 2 ns print step, which is also
+ngspice's largest time step, took it to 107 s. A larger Newton limit
+(itl4 = 40) changed nothing, so the rejected points are rejected by
+truncation error, not by Newton. With both settings convert at tt took 11.7
+CPU-minutes alone on the machine and gave the same codes as S1, but a CI run
+with them gave 2.80 LSB and a fitted gain of 0.884 at tt, -40 C, where S1
+gave 0.92 LSB and 0.992: every code away from mid-scale moved towards it.
+That run was stopped, and neither setting was kept, because a solver setting
+that moves the answer can't stand in a sign-off bench; which of the two moved
+it was not run apart. Device bypass, which skips a device whose terminal
+voltages changed by less than the tolerances, is the likelier one, since the
+ladder's leg loops and the bias lines move slowly. The benches run with KLU
+alone, as in S1.
