@@ -34,17 +34,22 @@ and estimated wire loads, from the runs named. Pending rows are listed in
 `signoff/pending` with their figures.
 
 Run S1 is `signoff run signoff/fletsub.toml` of 2026-12-20, 22:24 UTC to 00:10 UTC the next day,
-on eight cores, with the committed benches and options. The CI run of the committed project repeats every
-row; its figures are in `build/signoff/fletsub/report.json` after `make signoff`.
+on eight cores, with the committed benches and options. Run C1 is `.ci/run` on a
+clean clone of the same design (2026-12-21, 00:45 UTC): it gave the same
+figures for every row it finished, but ramp80 at tt and ss and ramp20 at every
+corner ran past their 90-minute time-out there (ramp80 at ff took 88 minutes
+against 81 in S1), so power80 and power20 have no value in C1 and stand on the
+pending list with their S1 figures. After `make signoff` the figures of the
+run are in `build/signoff/fletsub/report.json`.
 
 | Row | Limit | tt | ss (1.71 V) | ff (1.89 V) | Source | State |
 |---|---|---|---|---|---|---|
 | convert_tt | ≤ 1 LSB | 0.83 | | | schematic, S1 | met |
 | convert_pvt | ≤ 1 LSB | 0.92 at −40 °C, 1.75 at 85 °C | 1.83 at −40 °C, 3.37 at 85 °C | 0.83 at −40 °C, 1.53 at 85 °C | schematic, S1 | pending |
-| ramp80_code_error | ≤ 1 LSB | 1.65 | no value: over 90 min | 1.65 | schematic, S1 | pending |
-| ramp20_code_error | ≤ 1 LSB | 0.0002 | no value: over 90 min | 0.0002 | schematic, S1 | pending |
-| power80 | ≤ 9.0 mW | 8.79 | | | schematic, S1 | met |
-| power20 | ≤ 2.5 mW | 2.58 | | | schematic, S1 | pending |
+| ramp80_code_error | ≤ 1 LSB | 1.65 (over 90 min in C1) | no value: over 90 min | 1.65 | schematic, S1 and C1 | pending |
+| ramp20_code_error | ≤ 1 LSB | 0.0002 (over 90 min in C1) | no value: over 90 min | 0.0002 (over 90 min in C1) | schematic, S1 | pending |
+| power80 | ≤ 9.0 mW | 8.79 (no value in C1: time-out) | | | schematic, S1 | met in S1, pending for its run time |
+| power20 | ≤ 2.5 mW | 2.58 (no value in C1: time-out) | | | schematic, S1 | pending |
 | subtha_settling | ≤ 2 mV | 4.50 | 2.34 | 5.89 | schematic, S1 | pending |
 | fine_offset_sigma | ≤ 3 mV | 1.95 (40 samples) | | | schematic, S1 | met |
 | bias_startup | ≤ 1000 ns | 398 at −40 °C, 302 at 85 °C | 465, 351 | 333, 258 | schematic, S1 | met |

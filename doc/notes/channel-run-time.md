@@ -32,3 +32,13 @@ it was not run apart. Device bypass, which skips a device whose terminal
 voltages changed by less than the tolerances, is the likelier one, since the
 ladder's leg loops and the bias lines move slowly. The benches run with KLU
 alone, as in S1.
+
+What is still wrong: with KLU alone the ramps sit at their 90-minute
+time-out. In S1 ramp80 and ramp20 at tt took 85.6 and 87.6 minutes and both
+ss runs were stopped; in the CI run C1 the same runs were about 8% slower
+(ramp80 at ff 88.1 minutes against 81), and only ramp80 at ff finished.
+power80 and power20 therefore have no value in CI and stand pending with
+their S1 figures. The way out is a cheaper conversion, not a longer time-out:
+a selector that does the same with fewer gates, or an ngspice
+setting that is shown to leave every code of convert unchanged at all six
+corner and temperature pairs.
