@@ -4,6 +4,7 @@ coarse path after full-scale steps, with the subTHA on the same input
 .include ../cells/coarse_bank.sp
 
 vdda vdda 0 {vdd}
+vspeed speed 0 {vdd}
 vddd vddd 0 {vddd}
 
 * bias lines
@@ -31,18 +32,18 @@ rckc ckc_s ckc 100
 vtrk trk_s 0 pulse(0 {vddd} 5.55n 150p 150p 6.1n 12.5n)
 rtrk trk_s trk 100
 
-xtha inp inn vcm trk ckc thp thn ibp vdda 0 subtha
+xtha inp inn vcm trk ckc speed thp thn ibp vdda 0 subtha
 cthp thp 0 1.6p
 cthn thn 0 1.6p
-xcf inp inn cfp cfn ibp vdda 0 cfollow
+xcf inp inn speed cfp cfn ibp vdda 0 cfollow
 xref vreft vrefb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rcp1 rcp2 rcp3 rcp4 rcp5 rcp6 rcp7 rcp8 rcp9 rcp10 rcp11 rcp12 rcp13 rcp14 rcp15
 + rcn1 rcn2 rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14 rcn15
 + rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11 rfp12 rfp13 rfp14 rfp15
 + rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15
-+ ibp ibn vdda vddd 0 refladder
++ ibp ibn speed vdda vddd 0 refladder
 xcb cfp cfn rcp1 rcp2 rcp3 rcp4 rcp5 rcp6 rcp7 rcp8 rcp9 rcp10 rcp11 rcp12 rcp13 rcp14 rcp15
-+ rcn1 rcn2 rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14 rcn15 ckc
++ rcn1 rcn2 rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14 rcn15 ckc speed
 + thc1 thc2 thc3 thc4 thc5 thc6 thc7 thc8 thc9 thc10 thc11 thc12 thc13 thc14 thc15 ibn vdda 0 coarse_bank
 
 .control

@@ -7,6 +7,7 @@ comparator decision time with 1 mV overdrive at both ends of the range
 .param od=1m
 
 vdda vdda 0 {vdd}
+vspeed speed 0 {speed*vdd}
 
 * bias lines
 ibp ibp 0 {unit}
@@ -55,24 +56,24 @@ efpl vfpl_s fm3 xfl 0 0.5
 rfpl vfpl_s vfpl 100
 efnl vfnl_s f131 xfl 0 -0.5
 rfnl vfnl_s vfnl 100
-xfl vfpl vfnl fm3 f131 ck qfl qbfl ibn vdda 0 comp_fine
+xfl vfpl vfnl fm3 f131 ck speed qfl qbfl ibn vdda 0 comp_fine
 efph vfph_s f131 xfh 0 0.5
 rfph vfph_s vfph 100
 efnh vfnh_s fm3 xfh 0 -0.5
 rfnh vfnh_s vfnh 100
-xfh vfph vfnh f131 fm3 ck qfh qbfh ibn vdda 0 comp_fine
+xfh vfph vfnh f131 fm3 ck speed qfh qbfh ibn vdda 0 comp_fine
 
 * coarse at tap 8 and tap 120
 ecpl vcpl_s f8 xs 0 0.5
 rcpl vcpl_s vcpl 100
 ecnl vcnl_s f120 xs 0 -0.5
 rcnl vcnl_s vcnl 100
-xcl vcpl vcnl f8 f120 ck qcl qbcl ibn vdda 0 comp_coarse
+xcl vcpl vcnl f8 f120 ck speed qcl qbcl ibn vdda 0 comp_coarse
 ecph vcph_s f120 xs 0 0.5
 rcph vcph_s vcph 100
 ecnh vcnh_s f8 xs 0 -0.5
 rcnh vcnh_s vcnh 100
-xch vcph vcnh f120 f8 ck qch qbch ibn vdda 0 comp_coarse
+xch vcph vcnh f120 f8 ck speed qch qbch ibn vdda 0 comp_coarse
 
 * decoder and merge inputs
 cqfl qfl 0 5f

@@ -9,6 +9,7 @@ comp_fine offset at its lowest reference tap
 .param tend={(4+nramp)*tper}
 
 vdda vdda 0 {vdd}
+vspeed speed 0 {speed*vdd}
 
 * bias lines
 ibp ibp 0 {unit}
@@ -37,7 +38,7 @@ rvin vin_s vin 100
 vck ckgen 0 pulse(0 {vddd} {tper/2-75p} 150p 150p {tper/2-150p} {tper})
 rck ckgen ckf 100
 
-xdut vip vin vrp vrn ckf q qb ibn vdda 0 comp_fine
+xdut vip vin vrp vrn ckf speed q qb ibn vdda 0 comp_fine
 cq q 0 5f
 cqb qb 0 5f
 

@@ -25,38 +25,38 @@ vck ck 0 0
 
 * fast mode
 xbiasf vdda ibpf ibnf vdda 0 biasgen
-xcff inp inn cfpf cfnf ibpf vdda 0 cfollow
+xcff inp inn vdda cfpf cfnf ibpf vdda 0 cfollow
 ccfpf cfpf 0 0.8p
 ccfnf cfnf 0 0.8p
-xthaf inp inn vcm trk ckc thpf thnf ibpf vdda 0 subtha
+xthaf inp inn vcm trk ckc vdda thpf thnf ibpf vdda 0 subtha
 cthpf thpf 0 1.5p
 cthnf thnf 0 1.5p
-xfinef cfpf cfnf cfpf cfnf ck fqf fqbf ibnf vdda 0 comp_fine
-xcoarsef cfpf cfnf cfpf cfnf ck cqf cqbf ibnf vdda 0 comp_coarse
+xfinef cfpf cfnf cfpf cfnf ck vdda fqf fqbf ibnf vdda 0 comp_fine
+xcoarsef cfpf cfnf cfpf cfnf ck vdda cqf cqbf ibnf vdda 0 comp_coarse
 xreff vreft vrefb thf thf thf thf thf thf thf thf thf thf thf thf thf thf thf
 + rcpf_1 rcpf_2 rcpf_3 rcpf_4 rcpf_5 rcpf_6 rcpf_7 rcpf_8 rcpf_9 rcpf_10 rcpf_11 rcpf_12 rcpf_13 rcpf_14 rcpf_15
 + rcnf_1 rcnf_2 rcnf_3 rcnf_4 rcnf_5 rcnf_6 rcnf_7 rcnf_8 rcnf_9 rcnf_10 rcnf_11 rcnf_12 rcnf_13 rcnf_14 rcnf_15
 + rfpf_1 rfpf_2 rfpf_3 rfpf_4 rfpf_5 rfpf_6 rfpf_7 rfpf_8 rfpf_9 rfpf_10 rfpf_11 rfpf_12 rfpf_13 rfpf_14 rfpf_15
 + rfnf_1 rfnf_2 rfnf_3 rfnf_4 rfnf_5 rfnf_6 rfnf_7 rfnf_8 rfnf_9 rfnf_10 rfnf_11 rfnf_12 rfnf_13 rfnf_14 rfnf_15
-+ ibpf ibnf vdda vddd 0 refladder
++ ibpf ibnf vdda vdda vddd 0 refladder
 vthf thf 0 0
 
 * low-power mode
 xbiass 0 ibps ibns vdda 0 biasgen
-xcfs inp inn cfps cfns ibps vdda 0 cfollow
+xcfs inp inn 0 cfps cfns ibps vdda 0 cfollow
 ccfps cfps 0 0.8p
 ccfns cfns 0 0.8p
-xthas inp inn vcm trk ckc thps thns ibps vdda 0 subtha
+xthas inp inn vcm trk ckc 0 thps thns ibps vdda 0 subtha
 cthps thps 0 1.5p
 cthns thns 0 1.5p
-xfines cfps cfns cfps cfns ck fqs fqbs ibns vdda 0 comp_fine
-xcoarses cfps cfns cfps cfns ck cqs cqbs ibns vdda 0 comp_coarse
+xfines cfps cfns cfps cfns ck 0 fqs fqbs ibns vdda 0 comp_fine
+xcoarses cfps cfns cfps cfns ck 0 cqs cqbs ibns vdda 0 comp_coarse
 xrefs vreft vrefb ths ths ths ths ths ths ths ths ths ths ths ths ths ths ths
 + rcps_1 rcps_2 rcps_3 rcps_4 rcps_5 rcps_6 rcps_7 rcps_8 rcps_9 rcps_10 rcps_11 rcps_12 rcps_13 rcps_14 rcps_15
 + rcns_1 rcns_2 rcns_3 rcns_4 rcns_5 rcns_6 rcns_7 rcns_8 rcns_9 rcns_10 rcns_11 rcns_12 rcns_13 rcns_14 rcns_15
 + rfps_1 rfps_2 rfps_3 rfps_4 rfps_5 rfps_6 rfps_7 rfps_8 rfps_9 rfps_10 rfps_11 rfps_12 rfps_13 rfps_14 rfps_15
 + rfns_1 rfns_2 rfns_3 rfns_4 rfns_5 rfns_6 rfns_7 rfns_8 rfns_9 rfns_10 rfns_11 rfns_12 rfns_13 rfns_14 rfns_15
-+ ibps ibns vdda vddd 0 refladder
++ ibps ibns 0 vdda vddd 0 refladder
 vths ths 0 0
 
 .control

@@ -3,6 +3,7 @@ ladder_legs: compensation legs against the ladder current, ladder ends against a
 vdda vdda 0 {vdd}
 vdut vdut 0 {vdd}
 vddd vddd 0 {vddd}
+vspeed speed 0 {vdd}
 vreft_src vreft_s 0 0.5656
 rreft vreft_s vreft 50
 vrefb_src vrefb_s 0 0.0344
@@ -22,7 +23,7 @@ xdut vreft vrefb thc thc thc thc thc thc thc thc
 + rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14
 + rcn15 rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11
 + rfp12 rfp13 rfp14 rfp15 rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8
-+ rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn vdut vddd 0
++ rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn speed vdut vddd 0
 + refladder
 
 * signal followers as in cfollow: 10 fingers, 50 bias units
@@ -43,6 +44,9 @@ let mode = 0
 foreach unit 5u 1.25u
   alter iibp dc=$unit
   alter iibn dc=$unit
+  if mode = 1
+    alter vspeed dc=0
+  end
   op
   let top = abs(@r.xdut.xrl_131_0.x0.rbody[i] + @r.xdut.xrl_131_1.x0.rbody[i] + @r.xdut.xrl_131_2.x0.rbody[i] + @r.xdut.xrl_131_3.x0.rbody[i] + @r.xdut.xrl_131_4.x0.rbody[i] + @r.xdut.xrl_131_5.x0.rbody[i])
   let bottom = abs(@r.xdut.xrl_m4_0.x0.rbody[i] + @r.xdut.xrl_m4_1.x0.rbody[i] + @r.xdut.xrl_m4_2.x0.rbody[i] + @r.xdut.xrl_m4_3.x0.rbody[i] + @r.xdut.xrl_m4_4.x0.rbody[i] + @r.xdut.xrl_m4_5.x0.rbody[i])

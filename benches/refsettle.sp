@@ -37,7 +37,7 @@ xdut vreft vrefb thc1 thc2 thc3 thc4 thc5 thc6 thc7 thc8
 + rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14
 + rcn15 rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11
 + rfp12 rfp13 rfp14 rfp15 rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8
-+ rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn vdda vddd 0
++ rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn vdda vdda vddd 0
 + refladder
 
 * one fine preamp reference input a line, a stand-in until comp_fine exists;

@@ -5,6 +5,7 @@ subtha full-scale steps with its drivers, the phase generator and the fine bank 
 .include ../build/rtl/ctrl_phase.sp
 
 vdda vdda 0 {vdd}
+vspeed speed 0 {vdd}
 vddd vddd 0 {vddd}
 
 * bias lines
@@ -36,7 +37,7 @@ vinn inn_s 0 pwl(0 0.3 29n 0.3 29.2n 0.55 41.5n 0.55 41.7n 0.05 54n 0.05 54.2n 0
 rinp inp_s inp 100
 rinn inn_s inn 100
 
-xdut inp inn vcm trk ckc outp outn ibp vdda 0 subtha
+xdut inp inn vcm trk ckc speed outp outn ibp vdda 0 subtha
 
 * the fine bank and its references, switched as the coarse latches would switch them
 vthc1 thc1 0 pwl(0n 0 48.25n 0 48.4n {vddd})
@@ -59,9 +60,9 @@ xref vreft vrefb thc1 thc2 thc3 thc4 thc5 thc6 thc7 thc8 thc9 thc10 thc11 thc12 
 + rcn1 rcn2 rcn3 rcn4 rcn5 rcn6 rcn7 rcn8 rcn9 rcn10 rcn11 rcn12 rcn13 rcn14 rcn15
 + rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11 rfp12 rfp13 rfp14 rfp15
 + rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15
-+ ibp ibn vdda vddd 0 refladder
++ ibp ibn speed vdda vddd 0 refladder
 xfine outp outn rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11 rfp12 rfp13 rfp14 rfp15
-+ rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ckf
++ rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ckf speed
 + thf1 thf2 thf3 thf4 thf5 thf6 thf7 thf8 thf9 thf10 thf11 thf12 thf13 thf14 thf15 ibn vdda 0 fine_bank
 
 .control

@@ -1,4 +1,4 @@
-.subckt cfollow INP INN OUTP OUTN IBP VDDA VSS
+.subckt cfollow INP INN SPEED OUTP OUTN IBP VDDA VSS
 
 * positive side
 xfollowp VSS INP OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=156.8 l=0.7 nf=14 ad=45.47 as=45.47 pd=321.7 ps=321.7 ; channel density 2.23 uA/um; 14 fingers to settle 2 pF of coarse bank by q2

@@ -1,4 +1,4 @@
-.subckt comp_coarse VIP VIN VRP VRN CKC Q QB IBN VDDA VSS
+.subckt comp_coarse VIP VIN VRP VRN CKC SPEED Q QB IBN VDDA VSS
 
 * preamp tails, 3 units each for 15 uA
 xtaila ta IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt comp_fine VIP VIN VRP VRN CKF Q QB IBN VDDA VSS
+.subckt comp_fine VIP VIN VRP VRN CKF SPEED Q QB IBN VDDA VSS
 
 * preamp tails, 6 units each for 30 uA
 xtaila ta IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt subtha INP INN VCM TRK CKC OUTP OUTN IBP VDDA VSS
+.subckt subtha INP INN VCM TRK CKC SPEED OUTP OUTN IBP VDDA VSS
 
 * outp side, sampled from INN
 xinputp INN sample bp VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8 ; about 10 ohm, small beside the 100 ohm source

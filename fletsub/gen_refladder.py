@@ -25,7 +25,7 @@ def ports():
     names += [f"THC{j}" for j in range(1, FINE + 1)]
     for prefix in ("RCP", "RCN", "RFP", "RFN"):
         names += [f"{prefix}{j}" for j in range(1, FINE + 1)]
-    return names + ["IBP", "IBN", "VDDA", "VDDD", "VSS"]
+    return names + ["IBP", "IBN", "SPEED", "VDDA", "VDDD", "VSS"]
 
 
 def tap(index):
