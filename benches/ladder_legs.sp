@@ -26,11 +26,20 @@ xdut vreft vrefb thc thc thc thc thc thc thc thc
 + rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn speed vdut vddd 0
 + refladder
 
-* signal followers as in cfollow: 10 fingers, 50 bias units
-xmsft 0 vreft sf_t sf_t sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
-xmsst sf_t ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=50
-xmsfb 0 vrefb sf_b sf_b sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
-xmssb sf_b ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=50
+* signal followers as in cfollow: 8 fingers in four sections, 40 bias units
+xsft vreft sf_t ibp speed vdda signal_follower
+xsfb vrefb sf_b ibp speed vdda signal_follower
+
+.subckt signal_follower gate out ibp speed vdda
+xf0 0 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
+xf1 d1 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
+xf2 d2 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
+xf3 d3 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
+xs1 d1 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 d2 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 d3 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrc out ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
+.ends
 
 .option num_threads=1 noinit
 

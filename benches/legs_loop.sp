@@ -1,6 +1,7 @@
 legs_loop: loop gain of both leg amplifiers, each opened at its input gate
 
 vdda vdda 0 {vdd}
+vspeed speed 0 {vdd}
 vreft_src vreft_s 0 0.5656
 rreft vreft_s vreft 50
 vrefb_src vrefb_s 0 0.0344
@@ -19,12 +20,12 @@ xmfb 0 vrefb end_b end_b sky130_fd_pr__pfet_01v8_lvt w=268.8 l=0.7 nf=24 ad=77.9
 xmsb end_b ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=120
 
 * top loop open
-xopent vreft vrefb end_t end_b st sti sb sb ibp ibn vdda 0 refladder_legs
+xopent vreft vrefb end_t end_b st sti sb sb ibp ibn speed vdda 0 refladder_legs
 lbreakt st sti 1e12
 cinjt sti injt 1
 vinjt injt 0 dc 0 ac 1
 * bottom loop open
-xopenb vreft vrefb end_t end_b ut ut ub ubi ibp ibn vdda 0 refladder_legs
+xopenb vreft vrefb end_t end_b ut ut ub ubi ibp ibn speed vdda 0 refladder_legs
 lbreakb ub ubi 1e12
 cinjb ubi injb 1
 vinjb injb 0 dc 0 ac 1
@@ -38,6 +39,9 @@ let k = 0
 foreach unit 5u 1.25u
   alter iibp dc=$unit
   alter iibn dc=$unit
+  if k = 2
+    alter vspeed dc=0
+  end
   ac dec 20 100 10g
   let top_loop = -v(st)/v(sti)
   let bottom_loop = -v(ub)/v(ubi)

@@ -62,20 +62,30 @@ def ladder(lines):
     lines.append("")
 
 
+def follower(lines, name, gate, out, fingers, width):
+    """Four equal sections; in low-power mode only the first conducts, so the finger
+    density and the level shift stay those of fast mode."""
+    fl = S["follower_l"]
+    section = fingers // 4
+    if section * 4 != fingers:
+        raise ValueError(f"{name}: {fingers} fingers do not split in four")
+    switch = max(0.42, round(S["speed_switch_w_per_ua"] * section * S["finger_ua"] * width / S["follower_finger_w"], 2))
+    lines.append(mos(f"{name}0", "VSS", gate, out, out, "pfet_01v8_lvt", width * section, fl, nf=section))
+    for k in range(1, 4):
+        lines.append(mos(f"{name}{k}", f"{name}_d{k}", gate, out, out, "pfet_01v8_lvt",
+                         width * section, fl, nf=section))
+        lines.append(mos(f"{name}s{k}", f"{name}_d{k}", "SPEED", "VSS", "VSS", "nfet_01v8", switch, 0.15))
+
+
 def followers(lines):
     fw = S["follower_finger_w"]
-    fl = S["follower_l"]
     uw, ul = S["ibp_unit_w"], S["ibp_unit_l"]
     top, bottom = S["top_fingers"], S["bottom_fingers"]
     lines.append("* end followers")
-    lines.append(mos("xmft", "VSS", "VREFT", "end_top", "end_top", "pfet_01v8_lvt",
-                     fw * top, fl, nf=top))
-    lines.append(mos("xmst", "end_top", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul,
-                     m=5 * top))
-    lines.append(mos("xmfb", "VSS", "VREFB", "end_bot", "end_bot", "pfet_01v8_lvt",
-                     fw * bottom, fl, nf=bottom))
-    lines.append(mos("xmsb", "end_bot", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul,
-                     m=5 * bottom))
+    follower(lines, "xmft", "VREFT", "end_top", top, fw)
+    lines.append(mos("xmst", "end_top", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * top))
+    follower(lines, "xmfb", "VREFB", "end_bot", bottom, fw)
+    lines.append(mos("xmsb", "end_bot", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * bottom))
     lines.append("")
 
 
@@ -85,10 +95,11 @@ def legs(lines):
     nw, nl = S["ibn_unit_w"], S["ibn_unit_l"]
     rf = S["replica_fingers"]
     ratio = S["replica_ratio"]
-    lines.append("* replica followers, unloaded")
-    lines.append(mos("xmrt", "VSS", "VREFT", "rep_t", "rep_t", "pfet_01v8_lvt", fw * rf, fl, nf=rf))
+    lines.append("* replica followers, unloaded; a finger is drawn as four quarter fingers so")
+    lines.append("* that low-power mode keeps its density")
+    follower(lines, "xmrt", "VREFT", "rep_t", 4 * rf, fw / 4)
     lines.append(mos("xmrts", "rep_t", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * rf))
-    lines.append(mos("xmrb", "VSS", "VREFB", "rep_b", "rep_b", "pfet_01v8_lvt", fw * rf, fl, nf=rf))
+    follower(lines, "xmrb", "VREFB", "rep_b", 4 * rf, fw / 4)
     lines.append(mos("xmrbs", "rep_b", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * rf))
     lines.append("")
 
@@ -143,45 +154,112 @@ def legs(lines):
     lines.append("")
 
 
-def decoder(lines):
-    """sel_C = T(C-1) and T(C) and not T(C+1), with T(-1) = T(0) = 1, T(16) = T(17) = 0."""
+def window(subrange):
+    """Taps of the fine references while a sub-range is selected."""
+    low = 8 * subrange - 4 + 1
+    return range(low, low + FINE)
+
+
+def line_of(index):
+    """Fine comparator that a tap feeds; any 15 adjacent taps meet each comparator once."""
+    return index % FINE + 1
+
+
+def enable_of(index):
+    """Select that switches a tap: a single sub-range, or either of two neighbours."""
+    owners = [c for c in range(SUBRANGES) if index in window(c)]
+    if len(owners) == 1:
+        return f"one{owners[0]}"
+    low, high = owners
+    if high != low + 1:
+        raise ValueError(index)
+    return f"two{low}"
+
+
+def selected_taps():
+    return sorted({i for c in range(SUBRANGES) for i in window(c)})
+
+
+def nor(lines, name, out, inputs, wn, wp):
+    stack = ["VDDD"] + [f"{name}_{k}" for k in range(1, len(inputs))] + [out]
+    for k, node in enumerate(inputs):
+        lines.append(mos(f"xm{name}p{k}", stack[k + 1], node, stack[k], "VDDD", "pfet_01v8", wp, 0.15))
+        lines.append(mos(f"xm{name}n{k}", out, node, "VSS", "VSS", "nfet_01v8", wn, 0.15))
+
+
+def majority(lines, k, a, b, c):
+    """Inverting majority of three: two series pairs and a shared branch in each network."""
     n, p = "nfet_01v8", "pfet_01v8"
-    lines.append("* thermometer inverters")
-    for j in range(1, FINE + 1):
-        lines.append(mos(f"xmin{j}", f"thb{j}", f"THC{j}", "VSS", "VSS", n, S["inv_n_w"], 0.15))
-        lines.append(mos(f"xmip{j}", f"thb{j}", f"THC{j}", "VDDD", "VDDD", p, S["inv_p_w"], 0.15))
+    wn, wp = S["maj_n_w"], S["maj_p_w"]
+    out = f"majb{k}"
+    lines.append(mos(f"xmj{k}n1", out, a, f"mjn{k}_1", "VSS", n, wn, 0.15))
+    lines.append(mos(f"xmj{k}n2", f"mjn{k}_1", b, "VSS", "VSS", n, wn, 0.15))
+    lines.append(mos(f"xmj{k}n3", out, c, f"mjn{k}_2", "VSS", n, wn, 0.15))
+    lines.append(mos(f"xmj{k}n4", f"mjn{k}_2", a, "VSS", "VSS", n, wn, 0.15))
+    lines.append(mos(f"xmj{k}n5", f"mjn{k}_2", b, "VSS", "VSS", n, wn, 0.15))
+    lines.append(mos(f"xmj{k}p1", out, a, f"mjp{k}_1", "VDDD", p, wp, 0.15))
+    lines.append(mos(f"xmj{k}p2", f"mjp{k}_1", b, "VDDD", "VDDD", p, wp, 0.15))
+    lines.append(mos(f"xmj{k}p3", out, c, f"mjp{k}_2", "VDDD", p, wp, 0.15))
+    lines.append(mos(f"xmj{k}p4", f"mjp{k}_2", a, "VDDD", "VDDD", p, wp, 0.15))
+    lines.append(mos(f"xmj{k}p5", f"mjp{k}_2", b, "VDDD", "VDDD", p, wp, 0.15))
+    lines.append(mos(f"xmjo{k}n", f"maj{k}", out, "VSS", "VSS", n, S["inv_n_w"], 0.15))
+    lines.append(mos(f"xmjo{k}p", f"maj{k}", out, "VDDD", "VDDD", p, S["inv_p_w"], 0.15))
+
+
+def driver(lines, name, load_taps):
+    """Complement straight from the gate's output for the wide pmos gates, then the enable."""
+    n, p = "nfet_01v8", "pfet_01v8"
+    scale = load_taps / 7
+    sizes = {key: round(max(floor, S[key] * scale), 2)
+             for key, floor in (("drv_n_w", 0.42), ("drv_p_w", 0.84),
+                                ("drvb_n_w", 0.42), ("drvb_p_w", 0.84))}
+    lines.append(mos(f"xmb{name}n", f"enb_{name}", f"enx_{name}", "VSS", "VSS", n, sizes["drvb_n_w"], 0.15))
+    lines.append(mos(f"xmb{name}p", f"enb_{name}", f"enx_{name}", "VDDD", "VDDD", p, sizes["drvb_p_w"], 0.15))
+    lines.append(mos(f"xmd{name}n", f"en_{name}", f"enb_{name}", "VSS", "VSS", n, sizes["drv_n_w"], 0.15))
+    lines.append(mos(f"xmd{name}p", f"en_{name}", f"enb_{name}", "VDDD", "VDDD", p, sizes["drv_p_w"], 0.15))
+    wire = S["wire_sel_ff"] * load_taps / 7
+    lines.append(f"cw_en_{name} en_{name} VSS {wire:.3g}f ; estimated wire load")
+    lines.append(f"cw_enb_{name} enb_{name} VSS {wire:.3g}f")
+
+
+def decoder(lines):
+    """Majority of three neighbours removes a lone bubble, then the thermometer's edge
+    picks one sub-range: one_C = T'(C) and not T'(C+1), two_C = T'(C) and not T'(C+2),
+    with T'(0) = 1 and T'(16) = 0. The merge forms its coarse code by the same rule."""
+    lines.append("* bubble filter")
+    therm = {0: "VDDD", SUBRANGES: "VSS"}
+    therm.update({j: f"THC{j}" for j in range(1, FINE + 1)})
+    for k in range(1, FINE + 1):
+        majority(lines, k, therm[k - 1], therm[k], therm[k + 1])
+    filtered = {0: "VDDD", SUBRANGES: "VSS", SUBRANGES + 1: "VSS"}
+    filtered.update({k: f"maj{k}" for k in range(1, FINE + 1)})
+    filtered_b = {0: "VSS", SUBRANGES: "VDDD", SUBRANGES + 1: "VDDD"}
+    filtered_b.update({k: f"majb{k}" for k in range(1, FINE + 1)})
     lines.append("")
-    lines.append("* one-hot selects")
+
+    taps = selected_taps()
+    counts = {}
+    for index in taps:
+        counts[enable_of(index)] = counts.get(enable_of(index), 0) + 1
+    lines.append("* one sub-range: T'(C) and not T'(C+1)")
     for c in range(SUBRANGES):
-        inputs = []
-        if c == 0:
-            inputs.append("thb1")
-        if c - 1 >= 1:
-            inputs.append(f"THC{c - 1}")
-        if c >= 1:
-            inputs.append(f"THC{c}")
-        if 1 <= c and c + 1 <= FINE:
-            inputs.append(f"thb{c + 1}")
-        selx, sela, selb, sel = f"selx{c}", f"sela{c}", f"selb{c}", f"sel{c}"
-        if len(inputs) == 1:
-            # sub-range 0 is selected by THC1 low alone
-            lines.append(mos(f"xmgn{c}", selx, inputs[0], "VSS", "VSS", n, S["nand_n_w"][1], 0.15))
-            lines.append(mos(f"xmgp{c}", selx, inputs[0], "VDDD", "VDDD", p, S["nand_p_w"], 0.15))
-        else:
-            k = len(inputs)
-            wn = S["nand_n_w"][k]
-            stack = [selx] + [f"nd{c}_{i}" for i in range(1, k)] + ["VSS"]
-            for i, name in enumerate(inputs):
-                lines.append(mos(f"xmgn{c}_{i}", stack[i], name, stack[i + 1], "VSS", n, wn, 0.15))
-                lines.append(mos(f"xmgp{c}_{i}", selx, name, "VDDD", "VDDD", p, S["nand_p_w"], 0.15))
-        lines.append(mos(f"xmsn{c}", sel, selx, "VSS", "VSS", n, S["drv_n_w"], 0.15))
-        lines.append(mos(f"xmsp{c}", sel, selx, "VDDD", "VDDD", p, S["drv_p_w"], 0.15))
-        lines.append(mos(f"xman{c}", sela, selx, "VSS", "VSS", n, S["pre_n_w"], 0.15))
-        lines.append(mos(f"xmap{c}", sela, selx, "VDDD", "VDDD", p, S["pre_p_w"], 0.15))
-        lines.append(mos(f"xmbn{c}", selb, sela, "VSS", "VSS", n, S["drvb_n_w"], 0.15))
-        lines.append(mos(f"xmbp{c}", selb, sela, "VDDD", "VDDD", p, S["drvb_p_w"], 0.15))
-        lines.append(f"cw_sel{c} {sel} VSS {S['wire_sel_ff']}f")
-        lines.append(f"cw_selb{c} {selb} VSS {S['wire_sel_ff']}f")
+        name = f"one{c}"
+        if name not in counts:
+            continue
+        inputs = [filtered_b[c], filtered[c + 1]]
+        inputs = [node for node in inputs if node not in ("VSS",)]
+        if "VDDD" in inputs:
+            raise ValueError(name)
+        nor(lines, f"g{name}", f"enx_{name}", inputs, S["nor_n_w"], S["nor_p_w"][len(inputs)])
+        driver(lines, name, counts[name])
+    lines.append("")
+    lines.append("* either of two neighbours: T'(C) and not T'(C+2)")
+    for c in range(SUBRANGES - 1):
+        name = f"two{c}"
+        inputs = [filtered_b[c], filtered[c + 2]]
+        inputs = [node for node in inputs if node not in ("VSS",)]
+        nor(lines, f"g{name}", f"enx_{name}", inputs, S["nor_n_w"], S["nor_p_w"][len(inputs)])
+        driver(lines, name, counts[name])
     lines.append("")
 
 
@@ -195,16 +273,18 @@ def gate_size(index):
 
 def selector(lines):
     ln, lp = S["tg_n_l"], S["tg_p_l"]
-    lines.append("* transmission gates, fine reference k of sub-range C at tap 8C+k-4")
-    for c in range(SUBRANGES):
-        for k in range(1, FINE + 1):
-            i = 8 * c + k - 4
-            for line, index in ((f"RFP{k}", i), (f"RFN{k}", 128 - i)):
-                wn, wp = gate_size(index)
-                lines.append(mos(f"xmgn_{line}_{c}", line, f"sel{c}", tap(index), "VSS",
-                                 "nfet_01v8_lvt", wn, ln))
-                lines.append(mos(f"xmgp_{line}_{c}", line, f"selb{c}", tap(index), "VDDD",
-                                 "pfet_01v8_lvt", wp, lp))
+    lines.append("* transmission gates: tap i feeds fine line i mod 15 + 1, its mirror 128 - i")
+    lines.append("* the same line of the other side")
+    for index in selected_taps():
+        k = line_of(index)
+        enable = enable_of(index)
+        for line, tap_index in ((f"RFP{k}", index), (f"RFN{k}", 128 - index)):
+            wn, wp = gate_size(tap_index)
+            name = f"{line}_{'m' if index < 0 else ''}{abs(index)}"
+            lines.append(mos(f"xmgn_{name}", line, f"en_{enable}", tap(tap_index), "VSS",
+                             "nfet_01v8_lvt", wn, ln))
+            lines.append(mos(f"xmgp_{name}", line, f"enb_{enable}", tap(tap_index), "VDDD",
+                             "pfet_01v8_lvt", wp, lp))
     lines.append("")
     lines.append("* estimated wire load")
     for k in range(1, FINE + 1):
@@ -226,7 +306,7 @@ def netlist():
     followers(lines)
     lines.append("* legs from the replica; the amplifier inputs are ports so that a bench can open the loops")
     lines.append("xlegs VREFT VREFB end_top end_bot sense_t sense_t sense_b sense_b"
-                 " IBP IBN VDDA VSS refladder_legs")
+                 " IBP IBN SPEED VDDA VSS refladder_legs")
     lines.append("")
     decoder(lines)
     selector(lines)
@@ -237,7 +317,7 @@ def netlist():
 def legs_netlist():
     lines = ["* generated by fletsub/gen_refladder.py from fletsub/sizing/refladder.py", ""]
     lines.append(".subckt refladder_legs VREFT VREFB TOP BOT SENSE_T SENSE_TIN SENSE_B SENSE_BIN")
-    lines.append("+ IBP IBN VDDA VSS")
+    lines.append("+ IBP IBN SPEED VDDA VSS")
     lines.append("")
     legs(lines)
     lines.append(".ends refladder_legs")

@@ -19,6 +19,16 @@ module ctrl_merge (
     return count;
   endfunction
 
+  // majority of three neighbours with T(0) = 1 and T(16) = 0: the rule by which the ladder's
+  // decoder picks the sub-range, so that a lone bubble gives both the same coarse code
+  function automatic logic [15:1] filtered(input logic [15:1] therm);
+    logic [16:0] t;
+    logic [15:1] f;
+    t = {1'b0, therm, 1'b1};
+    for (int i = 1; i <= 15; i++) f[i] = (t[i-1] & t[i]) | (t[i] & t[i+1]) | (t[i-1] & t[i+1]);
+    return f;
+  endfunction
+
   function automatic logic [6:0] merge(input logic [3:0] coarse, input logic [3:0] fine);
     int sum;
     sum = 8 * int'(coarse) + int'(fine) - 4;
@@ -40,7 +50,7 @@ module ctrl_merge (
     end else if (!ckc) begin
       thf_q <= thf;
     end else begin
-      d <= merge(ones(thc_q), ones(thf_q));
+      d <= merge(ones(filtered(thc_q)), ones(thf_q));
     end
 
 endmodule
