@@ -12,7 +12,7 @@ module sync_skew_tb;
   int failures = 0;
   int checks = 0;
   real releases[2] = '{0.5 * HALF, 2.5 * HALF};
-  real skews[5] = '{0.1, 0.6, 1.5, 2.5, PERIOD - 0.4};
+  real skews[7] = '{0.1, 0.6, 1.5, 2.5, 2.8, PERIOD - 0.4, PERIOD - 2.8};
 
   ctrl_phase dut (.ck2x(ck2x), .sync(sync), .rst_n(rst_n), .ckc(ckc), .trk(trk), .ckf(ckf));
 

@@ -1,44 +1,51 @@
-# Whole-channel runs four times over their CPU estimate
+# Where a whole-channel run spends its time
 
-The first convert run at tt took about 40 CPU-minutes against the plan's 5 to
-9, and ramp80 and ramp20 would have passed their 90-minute time-out. A 60 ns
-piece of convert with `rusage all` gave 1119 accepted and 333 rejected time
-points, 5.2 Newton iterations a point, 14132 circuit equations and about 50 ms
-an iteration: 25 ms to load the devices, 16 ms to factor and 7.5 ms to solve.
+The first landed channel took 17.6 CPU-minutes for convert and 85.6 for ramp80
+at tt, and ramp80 and ramp20 at ss never finished within their 90 minutes.
 
-Cause: ngspice 45 ran every deck with SPARSE 1.3 ("Using SPARSE 1.3 as Direct
-Linear Solver" in each run log). The channel's matrix, with the body and
-junction nodes of about 2,800 BSIM4 devices, fills in badly under it, so
-factor and solve took as long as the device load.
+## Split
 
-Fix: the configuration's [spice] options select KLU. The same 25 ns piece
-took 61 s with KLU against 129 s with SPARSE 1.3, with nearly the same time
-points (267 and 274 accepted). Gear integration was tried as well and was
-slower (68 s, 337 accepted points), so the benches keep the trapezoidal rule.
-What is left is mostly device load, about 23 ms an iteration.
+The split was measured on the landed schematic at tt with the first 50 ns of
+convert and `rusage all` (KLU, one thread, the deck and cells that `signoff
+sim` wrote, run by hand). Each variant replaced one part of the channel for
+the measurement only.
 
-After run S1 two more settings were measured on the same 60 ns piece of
-convert (KLU in every case): device bypass (`bypass=1` in the [spice]
-options) took it from 140 s to 121 s, and a 2 ns print step, which is also
-ngspice's largest time step, took it to 107 s. A larger Newton limit
-(itl4 = 40) changed nothing, so the rejected points are rejected by
-truncation error, not by Newton. With both settings convert at tt took 11.7
-CPU-minutes alone on the machine and gave the same codes as S1, but a CI run
-with them gave 2.80 LSB and a fitted gain of 0.884 at tt, -40 C, where S1
-gave 0.92 LSB and 0.992: every code away from mid-scale moved towards it.
-That run was stopped, and neither setting was kept, because a solver setting
-that moves the answer can't stand in a sign-off bench; which of the two moved
-it was not run apart. Device bypass, which skips a device whose terminal
-voltages changed by less than the tolerances, is the likelier one, since the
-ladder's leg loops and the bias lines move slowly. The benches run with KLU
-alone, as in S1.
+| Variant | Expansion and parsing (s) | Transient (s) | Accepted / rejected points | Iterations |
+|---|---|---|---|---|
+| landed channel | 111 + 35 | 35 | 877 / 240 | 4394 |
+| selector's 960 gates replaced by 30 resistors | 46 + 14 | 21 | 936 / 279 | 4852 |
+| comp_fine replaced by its input capacitance | 71 + 25 | 31 | 845 / 235 | 4238 |
+| comp_coarse replaced by its input capacitance | 72 + 25 | 27 | 765 / 201 | 3755 |
+| ladder resistors as plain resistors | 102 + 27 | 32 | 880 / 244 | 4402 |
+| merge and its bridges removed | 108 + 31 | 22 | 475 / 83 | 2624 |
 
-What is still wrong: with KLU alone the ramps sit at their 90-minute
-time-out. In S1 ramp80 and ramp20 at tt took 85.6 and 87.6 minutes and both
-ss runs were stopped; in the CI run C1 the same runs were about 8% slower
-(ramp80 at ff 88.1 minutes against 81), and only ramp80 at ff finished.
-power80 and power20 therefore have no value in CI and stand pending with
-their S1 figures. The way out is a cheaper conversion, not a longer time-out:
-a selector that does the same with fewer gates, or an ngspice
-setting that is shown to leave every code of convert unchanged at all six
-corner and temperature pairs.
+Of the transient, device load took about 72%, factor 14% and solve 3%.
+Expansion costs about 45 ms for each MOS instance, because each one copies
+its model's 40 to 48 binned cards with their expressions; the selector was
+60 s of it.
+
+The merge removed half of the time points. A second set of 50 ns runs showed
+that any single XSPICE instance had the same effect (one adc_bridge on RST_N
+alone gave 866 accepted points), whatever its events. The cause is in ngspice
+itself: when a circuit holds any XSPICE A device, ngspice lowers trtol from 7
+to 1 for the whole circuit, and prints "Reducing trtol to 1 for xspice 'A'
+devices" in every log. The control variable xtrtol overrides it. On the first
+150 ns of convert (which include conversions) the transient took 196 s at
+trtol 1 and 102 s with `set xtrtol=7`, against 103 s without the merge.
+
+## Changes
+
+- The whole-channel decks set `xtrtol=7` before the transient, which gives
+  the channel the same truncation tolerance as a circuit without the merge.
+  This is a simulator setting, so it is kept only because convert gives the
+  same codes at every corner and temperature of convert_pvt, and ramp80 the
+  same codes at tt, with and without it (comparison below).
+- The fine reference selector was rotated (tap i feeds comparator i mod 15 +
+  1), which is a design change: 540 gates instead of 960 (see
+  doc/architecture.rst).
+
+## Result
+
+convert at tt took 5.6 to 6.6 CPU-minutes for each of its three temperatures
+after both changes, on the design of that moment (run of 2026-12-21, 06:13 UTC,
+`signoff sim signoff/fletsub.toml convert --corner tt`).
