@@ -20,9 +20,11 @@ rrefb refb_s vrefb 50
 vcm vcm_s 0 0.3
 rvcm vcm_s vcm 50
 
-* held samples from q0 = 2.5 ns: low end, high end, low end
-vinp inp_s 0 pwl(0 0.05 2.5n 0.05 2.7n 0.55 15n 0.55 15.2n 0.05)
-vinn inn_s 0 pwl(0 0.55 2.5n 0.55 2.7n 0.05 15n 0.05 15.2n 0.55)
+* held samples from q0 = 2.5 ns: low end, then the high end and the low end for two periods
+* each; the second strobe on a level gives the final value, because the subTHA loads the
+* inputs during its own acquisition after every strobe
+vinp inp_s 0 pwl(0 0.05 2.5n 0.05 2.7n 0.55 27.5n 0.55 27.7n 0.05)
+vinn inn_s 0 pwl(0 0.55 2.5n 0.55 2.7n 0.05 27.5n 0.05 27.7n 0.55)
 rinp inp_s inp 100
 rinn inn_s inn 100
 
@@ -47,16 +49,35 @@ xcb cfp cfn rcp1 rcp2 rcp3 rcp4 rcp5 rcp6 rcp7 rcp8 rcp9 rcp10 rcp11 rcp12 rcp13
 + thc1 thc2 thc3 thc4 thc5 thc6 thc7 thc8 thc9 thc10 thc11 thc12 thc13 thc14 thc15 ibn vdda 0 coarse_bank
 
 .control
-save v(cfp) v(cfn) v(ckc)
-tran 0.5n 27.5n
+save v(cfp) v(cfn) v(ckc) v(vdda)
+tran 0.5n 52.5n
 let od = v(cfp) - v(cfn)
-meas tran strobe1 when v(ckc)=0.9 rise=1
-meas tran strobe2 when v(ckc)=0.9 rise=2
-meas tran rise_q2 find od at=strobe1
-meas tran rise_end find od at=14.9n
-meas tran fall_q2 find od at=strobe2
-meas tran fall_end find od at=27.4n
-let error_mv = 1000 * max(abs(rise_q2 - rise_end), abs(fall_q2 - fall_end))
-echo "error_mv = $&error_mv"
+let half = 0.5 * vecmax(v(vdda))
+
+* a failed measure keeps the value set here, so each one is checked before printing
+let strobe1 = -1
+let strobe2 = -1
+let strobe3 = -1
+let strobe4 = -1
+meas tran strobe1 when v(ckc)=half rise=1
+meas tran strobe2 when v(ckc)=half rise=2
+meas tran strobe3 when v(ckc)=half rise=3
+meas tran strobe4 when v(ckc)=half rise=4
+let times = vector(4)
+let times[0] = strobe1
+let times[1] = strobe2
+let times[2] = strobe3
+let times[3] = strobe4
+
+if vecmin(times) > 0
+  meas tran rise_q2 find od at=strobe1
+  meas tran rise_end find od at=strobe2
+  meas tran fall_q2 find od at=strobe3
+  meas tran fall_end find od at=strobe4
+  let error_mv = 1000 * max(abs(rise_q2 - rise_end), abs(fall_q2 - fall_end))
+  echo "error_mv = $&error_mv"
+else
+  echo "a coarse strobe was not found"
+end
 .endc
 .end

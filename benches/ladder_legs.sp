@@ -26,18 +26,14 @@ xdut vreft vrefb thc thc thc thc thc thc thc thc
 + rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ibp ibn speed vdut vddd 0
 + refladder
 
-* signal followers as in cfollow: 8 fingers in four sections, 40 bias units
+* signal followers as in cfollow: 8 fingers in two halves, 40 bias units
 xsft vreft sf_t ibp speed vdda signal_follower
 xsfb vrefb sf_b ibp speed vdda signal_follower
 
 .subckt signal_follower gate out ibp speed vdda
-xf0 0 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
-xf1 d1 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
-xf2 d2 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
-xf3 d3 gate out out sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.7 nf=2 ad=6.5 as=6.5 pd=46 ps=46
-xs1 d1 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2 d2 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3 d3 speed 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf0 0 gate out out sky130_fd_pr__pfet_01v8_lvt w=44.8 l=0.7 nf=4 ad=13 as=13 pd=91.92 ps=91.92
+xf1 d1 gate out out sky130_fd_pr__pfet_01v8_lvt w=44.8 l=0.7 nf=4 ad=13 as=13 pd=91.92 ps=91.92
+xs1 d1 speed 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.68 ps=13.68
 xsrc out ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
 .ends
 

@@ -1,84 +1,109 @@
 .subckt subtha INP INN VCM TRK CKC SPEED OUTP OUTN IBP VDDA VSS
 
 * outp side, sampled from INN
-xinputp INN sample bp VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8 ; about 10 ohm, small beside the 100 ohm source
-xcapp0 gp bp sky130_fd_pr__cap_mim_m3_1 w=25 l=24 ; 2 x 1.2 pF, g against acquisition at ss and ff
-xcapp1 gp bp sky130_fd_pr__cap_mim_m3_1 w=25 l=24
-xclampp gp clamp VCM VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; lvt, about 11 fF on the gate against 60 to 80 ohm in the charging loop
-xholdp bp hold VCM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; drives only the gate side, 20 ps
-xfollowp VSS gp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=224 l=0.7 nf=20 ad=64.96 as=64.96 pd=459.6 ps=459.6 ; channel density 2.23 uA/um; 20 fingers to settle 1.6 pF in 5 ns
-xsourcep OUTP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=500 l=1 nf=100 ad=145 as=145 pd=1058 ps=1058 ; 100 units, 500 uA
+xinputp INN sample bp VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+xcapp0 gp bp sky130_fd_pr__cap_mim_m3_1 w=27 l=26
+xcapp1 gp bp sky130_fd_pr__cap_mim_m3_1 w=27 l=26
+xclampp gp clamp VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; common mode only
+xholdp bp hold VCM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* follower in two halves, one of them off in low-power mode
+xfollowp0 VSS gp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
+xfollowp1 dp1 gp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
+xspeedp1 dp1 SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsourcep OUTP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=500 l=1 nf=100 ad=145 as=145 pd=1058 ps=1058
 cw_gp gp VSS 5f ; estimated wire load
 cw_outp OUTP VSS 30f ; estimated wire load
 
 * outn side, sampled from INP
-xinputn INP sample bn VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xcapn0 gn bn sky130_fd_pr__cap_mim_m3_1 w=25 l=24
-xcapn1 gn bn sky130_fd_pr__cap_mim_m3_1 w=25 l=24
-xclampn gn clamp VCM VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
-xholdn bn hold VCM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfollown VSS gn OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=224 l=0.7 nf=20 ad=64.96 as=64.96 pd=459.6 ps=459.6
+xinputn INP sample bn VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+xcapn0 gn bn sky130_fd_pr__cap_mim_m3_1 w=27 l=26
+xcapn1 gn bn sky130_fd_pr__cap_mim_m3_1 w=27 l=26
+xclampn gn clamp VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdn bn hold VCM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* follower in two halves, one of them off in low-power mode
+xfollown0 VSS gn OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
+xfollown1 dn1 gn OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
+xspeedn1 dn1 SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xsourcen OUTN IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=500 l=1 nf=100 ad=145 as=145 pd=1058 ps=1058
 cw_gn gn VSS 5f ; estimated wire load
 cw_outn OUTN VSS 30f ; estimated wire load
 
-* clamp delay
-xtrkdriven trkdrive TRK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrkdrivep trkdrive TRK VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrkres trkdrive trkslow VSS sky130_fd_pr__res_high_po_0p35 l=7.2 ; 7 kohm with 98 fF, 1.0 ns to the clamp at tt
-xtrkcap trkslow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xtrkdelayn trkdelayed trkslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xtrkdelayp trkdelayed trkslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* clamp between the gates
+* the charging loop runs through both hold capacitors and sees half of this switch, so it
+* is narrower, with less junction on each gate, than one clamp a side to VCM
+xclampd gp clamp gn VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 
-* clamp drive, opens straight from the falling TRK
-xclampna clampn TRK clampstack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampnb clampstack trkdelayed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamppa clampn TRK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xclamppb clampn trkdelayed VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xclampdn clamp clampn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two clamp gates, about 30 fF
-xclampdp clamp clampn VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* acquisition delay after ckc
+* gate stages only, so that it follows the coarse latches over the corners
+xckcn1 ckcd1 CKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckcp1 ckcd1 CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckcn2 ckcd2 ckcd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckcp2 ckcd2 ckcd1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckcn3 ckcdelayedb ckcd2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xckcp3 ckcdelayedb ckcd2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* sample delay
-xckcdriven ckcdrive CKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckcdrivep ckcdrive CKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckcres ckcdrive ckcslow VSS sky130_fd_pr__res_high_po_0p35 l=1 ; with 18 fF and six gates, 0.4 ns to the hold switch at tt
-xckccap ckcslow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xckcdelayn ckcdelayed ckcslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xckcdelayp ckcdelayed ckcslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* the clamp's copy, two stages later to match the input switch drive
+xckcn4 ckcd4 ckcdelayedb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckcp4 ckcd4 ckcdelayedb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckcn5 ckcd5 ckcd4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xckcp5 ckcd5 ckcd4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckcn6 ckcd6 ckcd5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckcp6 ckcd6 ckcd5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckcn7 ckclateb ckcd6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckcp7 ckclateb ckcd6 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sample request
-xrequestna requestn TRK requeststack VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrequestnb requeststack ckcdelayed VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrequestpa requestn TRK VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrequestpb requestn ckcdelayed VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrequestin request requestn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrequestip request requestn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trk complement
+* the strong pull-up puts the threshold above half supply, so the falling trk is seen early
+xtrkbn trkb TRK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrkbp trkb TRK VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input switch drive, waits for the hold switch to open
-xsamplegatena samplegate requestn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsamplegatenb samplegate hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsamplegatepa samplegate requestn samplegatestack VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsamplegatepb samplegatestack hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsampleen sampleb samplegate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsampleep sampleb samplegate VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsampledn sample sampleb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 200 fF of input switch gates
-xsampledp sample sampleb VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* clamp drive
+xclampna clamp trkb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclampnb clamp ckclateb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclamppa clampstack trkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamppb clamp ckclateb clampstack VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* hold switch drive, waits for the input switch to open
-xholdgatena holdgate request VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xholdgatenb holdgate sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xholdgatepa holdgate request holdgatestack VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xholdgatepb holdgatestack sample VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xholdbn holdb holdgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdbp holdb holdgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xholddn hold holdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xholddp hold holdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input switch drive, two stages behind the clamp
+xstartna start trkb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstartnb start ckcdelayedb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstartpa startstack trkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstartpb start ckcdelayedb startstack VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsamplebn sampleb start VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsamplebp sampleb start VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsampledn sample sampleb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsampledp sample sampleb VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* output equalizer: shorts the outputs while C_H acquires and until the clamp has opened,
-* because the fine references switch then and kick the outputs through the fine preamps,
-* and a differential kick at the sampling instant is stored on the gates through Cgs
-xshortn OUTP holdbar OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; about 30 ohm against 2/gm of 500 ohm
-xshortp OUTP hold OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-xholdbarn holdbar hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xholdbarp holdbar hold VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold switch drive
+* the hold switch closes one stage after the clamp opens and one before the input switch
+* opens. The overlap pulls INP toward VCM for a stage while the gates already float and
+* the coarse bank has decided, and it saves a stage of the hold settling.
+xholddn hold start VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xholddp hold start VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output equalizer, on while the clamp is closed
+* a differential kick on the outputs at the sampling instant would be stored on the gates
+xequalp OUTP equalb OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xequalbn equalb start VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xequalbp equalb start VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* settling boost, fast mode only
+* a pmos pulls each output up for about a nanosecond after the hold edge. The rising output
+* would slew on its current source alone, and the falling one sinks the surplus quickly
+* through its follower. The pulse carries about 0.6 pC a side, 50 uA at 80 MS/s.
+xpulsedn pulsed trkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpulsedp pulsed trkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpulseres pulsed pulseslow VSS sky130_fd_pr__res_high_po_0p35 l=14
+xpulsecap pulseslow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xpulsebn pulselateb pulseslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpulsebp pulselateb pulseslow VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpulseln pulselate pulselateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpulselp pulselate pulselateb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xboostna boostb trkb booststack1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xboostnb booststack1 pulselate booststack2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xboostnc booststack2 SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xboostpa boostb trkb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostpb boostb pulselate VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostpc boostb SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboostp OUTP boostb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xboostn OUTN boostb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 .ends subtha

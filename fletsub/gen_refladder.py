@@ -63,18 +63,16 @@ def ladder(lines):
 
 
 def follower(lines, name, gate, out, fingers, width):
-    """Four equal sections; in low-power mode only the first conducts, so the finger
-    density and the level shift stay those of fast mode."""
+    """Two equal halves; in low-power mode only the first conducts, so the finger density
+    is half that of fast mode, as in the signal followers."""
     fl = S["follower_l"]
-    section = fingers // 4
-    if section * 4 != fingers:
-        raise ValueError(f"{name}: {fingers} fingers do not split in four")
-    switch = max(0.42, round(S["speed_switch_w_per_ua"] * section * S["finger_ua"] * width / S["follower_finger_w"], 2))
-    lines.append(mos(f"{name}0", "VSS", gate, out, out, "pfet_01v8_lvt", width * section, fl, nf=section))
-    for k in range(1, 4):
-        lines.append(mos(f"{name}{k}", f"{name}_d{k}", gate, out, out, "pfet_01v8_lvt",
-                         width * section, fl, nf=section))
-        lines.append(mos(f"{name}s{k}", f"{name}_d{k}", "SPEED", "VSS", "VSS", "nfet_01v8", switch, 0.15))
+    half = fingers // 2
+    if half * 2 != fingers:
+        raise ValueError(f"{name}: {fingers} fingers do not split in two")
+    switch = max(0.42, round(S["speed_switch_w_per_ua"] * half * S["finger_ua"] * width / S["follower_finger_w"], 2))
+    lines.append(mos(f"{name}0", "VSS", gate, out, out, "pfet_01v8_lvt", width * half, fl, nf=half))
+    lines.append(mos(f"{name}1", f"{name}_d1", gate, out, out, "pfet_01v8_lvt", width * half, fl, nf=half))
+    lines.append(mos(f"{name}s1", f"{name}_d1", "SPEED", "VSS", "VSS", "nfet_01v8", switch, 0.15))
 
 
 def followers(lines):
@@ -95,11 +93,11 @@ def legs(lines):
     nw, nl = S["ibn_unit_w"], S["ibn_unit_l"]
     rf = S["replica_fingers"]
     ratio = S["replica_ratio"]
-    lines.append("* replica followers, unloaded; a finger is drawn as four quarter fingers so")
-    lines.append("* that low-power mode keeps its density")
-    follower(lines, "xmrt", "VREFT", "rep_t", 4 * rf, fw / 4)
+    lines.append("* replica followers, unloaded; a finger is drawn as two half fingers so that")
+    lines.append("* low-power mode has the density of the other followers")
+    follower(lines, "xmrt", "VREFT", "rep_t", 2 * rf, fw / 2)
     lines.append(mos("xmrts", "rep_t", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * rf))
-    follower(lines, "xmrb", "VREFB", "rep_b", 4 * rf, fw / 4)
+    follower(lines, "xmrb", "VREFB", "rep_b", 2 * rf, fw / 2)
     lines.append(mos("xmrbs", "rep_b", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * rf))
     lines.append("")
 

@@ -11,3 +11,5 @@ current source, and the load was nearly twice the estimate.
 Fix: 14 fingers at 350 uA, at the channel's current density, so the level
 shift is unchanged. The same bench then gave 0.56 mV at tt, 1.65 mV at ss and
 1.29 mV at ff with the ideal bias stand-in; ss and ff are still open.
+
+The follower now has 12 fingers at 300 uA in four sections, with part of its source coupled to the opposite input (cfollow-twelve-fingers.md).

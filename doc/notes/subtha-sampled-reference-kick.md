@@ -24,3 +24,7 @@ after a full-scale sample of 0.17 mV (3.65 mV without the equalizer) and g of
 0.977 (0.973 without it). The settling error 5 ns after the hold edge is
 4.6 mV, because the references are still settling during the hold and keep
 kicking the outputs; that part is open with the reference settling row.
+
+## Later change
+
+The equalizer is now a 100 um pmos alone and is on only while the clamp is closed. Once the clamp has opened, a kick on the outputs no longer changes the charge on the gates, so it only has to last until the sampling instant. The nmos half pushed the outputs down when it turned off, which slowed the rising output (subtha-settling-boost.md).
