@@ -259,7 +259,8 @@ def refsettle(speed):
     lines += [f"tran {period / 25 * 1e9:.4f}n {quiet * 1e9:.4f}n",
               "let half = vecmax(v(ckf)) / 2",
               "let up = 0",
-              "let down = 0"]
+              "let down = 0",
+              "let pair = 0"]
     # fine strobes on sample 2 (sub-range 15) and sample 3 (sub-range 0), at q1 of the next period
     for name, subrange, sample in (("up", 15, 2), ("down", 0, 3)):
         early = FIRST_Q0 + (sample + 1) * period + period / 4 - 1e-9
@@ -270,10 +271,16 @@ def refsettle(speed):
                 lines.append(f"meas tran {line}_{name} find v({line}) at=strobe_{name}")
                 lines.append(f"let e = abs({line}_{name} - v({tap_node(tap_index)})[length(v(ckf)) - 1])")
                 lines.append(f"let {name} = {name} + (e - {name}) * (e gt {name})")
+            quiet = (f"v({tap_node(index)})[length(v(ckf)) - 1]"
+                     f" - v({tap_node(128 - index)})[length(v(ckf)) - 1]")
+            lines.append(f"let e = abs(rfp{k}_{name} - rfn{k}_{name} - ({quiet}))")
+            lines.append("let pair = pair + (e - pair) * (e gt pair)")
     lines += ["let residual_up_mv = up * 1000",
               "let residual_down_mv = down * 1000",
               "let residual_mv = residual_up_mv + (residual_down_mv - residual_up_mv) * (down gt up)",
-              "print residual_up_mv residual_down_mv residual_mv",
+              "* the threshold error of the worst comparator: its two lines against their two taps",
+              "let differential_mv = pair * 1000",
+              "print residual_up_mv residual_down_mv residual_mv differential_mv",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
