@@ -75,30 +75,15 @@ def follower(lines, name, gate, out, fingers, width):
     lines.append(mos(f"{name}s1", f"{name}_d1", "SPEED", "VSS", "VSS", "nfet_01v8", switch, 0.15))
 
 
-def source(lines, end, out, units):
-    """Current source of an end follower. Part of its units take their gate from IBP through
-    a resistor and from the output through a capacitor, so that a dip at the end turns them
-    on harder and a bump turns them off while the fine lines charge."""
-    uw, ul = S["ibp_unit_w"], S["ibp_unit_l"]
-    helped = round(units * S["help_fraction"])
-    lines.append(mos(f"xms{end[0]}", out, "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=units - helped))
-    if helped:
-        gate = f"help_{end}"
-        lines.append(mos(f"xmh{end[0]}", out, gate, "VDDA", "VDDA", "pfet_01v8", uw, ul, m=helped))
-        lines.append(f"xrh{end[0]} {gate} IBP VSS sky130_fd_pr__res_high_po_0p35 l={S['help_res_l']}")
-        side = S["help_cap_side"]
-        lines.append(f"xch{end[0]} {out} {gate} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-
-
 def followers(lines):
     fw = S["follower_finger_w"]
     uw, ul = S["ibp_unit_w"], S["ibp_unit_l"]
     top, bottom = S["top_fingers"], S["bottom_fingers"]
     lines.append("* end followers")
     follower(lines, "xmft", "VREFT", "end_top", top, fw)
-    source(lines, "top", "end_top", 5 * top)
+    lines.append(mos("xmst", "end_top", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * top))
     follower(lines, "xmfb", "VREFB", "end_bot", bottom, fw)
-    source(lines, "bot", "end_bot", 5 * bottom)
+    lines.append(mos("xmsb", "end_bot", "IBP", "VDDA", "VDDA", "pfet_01v8", uw, ul, m=5 * bottom))
     lines.append("")
 
 
