@@ -4,7 +4,7 @@ RTL := build/rtl
 
 .PHONY: all rtl benches cells tables sizing test requirements signoff clean
 
-all: rtl benches cells
+all: rtl benches cells layout
 
 rtl: $(RTL)/ctrl_phase.sp $(RTL)/ctrl_merge.vvp
 
@@ -46,8 +46,16 @@ requirements:
 test: requirements
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/; the channel's last, as it takes longest
 signoff: requirements all
+	signoff run signoff/subtha.toml
 	signoff run signoff/fletsub.toml
+
+# the drawn blocks, written by one gdstk script
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/draw.py build/layout/subtha.gds
 
 clean:
 	rm -rf build

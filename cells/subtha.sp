@@ -11,8 +11,6 @@ xfollowp0 VSS gp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.4
 xfollowp1 dp1 gp OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
 xspeedp1 dp1 SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xsourcep OUTP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=500 l=1 nf=100 ad=145 as=145 pd=1058 ps=1058
-cw_gp gp VSS 5f ; estimated wire load
-cw_outp OUTP VSS 30f ; estimated wire load
 
 * outn side, sampled from INP
 xinputn INP sample bn VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
@@ -25,8 +23,6 @@ xfollown0 VSS gn OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.4
 xfollown1 dn1 gn OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
 xspeedn1 dn1 SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xsourcen OUTN IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=500 l=1 nf=100 ad=145 as=145 pd=1058 ps=1058
-cw_gn gn VSS 5f ; estimated wire load
-cw_outn OUTN VSS 30f ; estimated wire load
 
 * clamp between the gates
 * the charging loop runs through both hold capacitors and sees half of this switch, so it
