@@ -144,8 +144,9 @@ def window(subrange):
 
 
 def tap_node(index):
-    if index % 8 == 0 and 8 <= index <= 120:
-        return f"rcp{index // 8}"
+    from fletsub.gen_refladder import COARSE
+    if index in COARSE:
+        return f"rcp{COARSE[index]}"
     return f"xref.tap_m{-index}" if index < 0 else f"xref.tap_{index}"
 
 
@@ -441,13 +442,14 @@ def coarse_disturb(speed):
     """The outermost coarse comparators 4.75 mV either side of their thresholds, each
     after a full-scale sample of the other sign, with the subTHA returning to track
     while the coarse latches decide. 4.75 mV is what the redundancy leaves unused."""
+    from fletsub.gen_refladder import coarse_taps
     from fletsub.sizing.refladder import DRAWN
     period = 12.5e-9 if speed else 50e-9
     margin = 4.75e-3
     # the followers drive the ladder through one extra segment at each end, which shrinks
-    # every threshold by 136/138 to match the subTHA's charge-sharing gain
+    # every threshold by 136/138
     segments = 136
-    high = 56 * LSB * segments / (segments + 2 * DRAWN["end_segments"])
+    high = (coarse_taps()[15] - 64) * LSB * segments / (segments + 2 * DRAWN["end_segments"])
     cases = [(-0.45, high + margin, 15, 1), (-0.45, high - margin, 15, 0),
              (0.45, -high - margin, 1, 0), (0.45, -high + margin, 1, 1)]
     levels = [0.0]

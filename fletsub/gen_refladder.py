@@ -1,5 +1,6 @@
 """Write cells/refladder.sp and cells/refladder_legs.sp from fletsub.sizing.refladder."""
 import argparse
+import math
 from pathlib import Path
 
 from fletsub.sizing.refladder import DRAWN as S
@@ -28,18 +29,34 @@ def ports():
     return names + ["IBP", "IBN", "SPEED", "VDDA", "VDDD", "VSS"]
 
 
+def coarse_taps():
+    """Tap of each coarse threshold. The fine path sees the input through the subTHA's
+    charge-sharing gain and the coarse path does not, so coarse threshold j sits at
+    64 + (8j - 64) / gain, rounded away from mid-scale on a tie to keep the set symmetric;
+    the sub-range boundaries then fall on 8j as the fine bank sees them."""
+    gain = S["coarse_tap_gain"]
+    taps = {}
+    for j in range(1, FINE + 1):
+        offset = (8 * j - 64) / gain
+        taps[j] = 64 + int(math.copysign(math.floor(abs(offset) + 0.5), offset))
+    return taps
+
+
+COARSE = {index: j for j, index in coarse_taps().items()}
+
+
 def tap(index):
     """Tap node; a coarse tap is the port RCP_j itself."""
-    if index % 8 == 0 and 8 <= index <= 120:
-        return f"RCP{index // 8}"
+    if index in COARSE:
+        return f"RCP{COARSE[index]}"
     return f"tap_m{-index}" if index < 0 else f"tap_{index}"
 
 
 def strip_end(index, strip):
     """A coarse tap feeds two ports (RCP_j and RCN_16-j), so its strips are split in two
     groups, one a port, which sit at the same voltage by symmetry."""
-    if index % 8 == 0 and 8 <= index <= 120 and strip >= S["res_parallel"] // 2:
-        return f"RCN{16 - index // 8}"
+    if index in COARSE and strip >= S["res_parallel"] // 2:
+        return f"RCN{16 - COARSE[index]}"
     return tap(index)
 
 

@@ -36,6 +36,7 @@ DRAWN = {
     "comp_count_bottom": 1,
     "comp_side": 28,
     "finger_ua": 25.0,
+    "coarse_tap_gain": 0.970,
     "speed_switch_w_per_ua": 0.064,
     "maj_n_w": 0.84,
     "maj_p_w": 1.68,
