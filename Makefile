@@ -57,5 +57,15 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/draw.py build/layout/subtha.gds
 
+# each block's shortest bench at the corner crossings that the locked set leaves out;
+# outside CI, the table goes into doc/notes/crossed-corners.md
+CROSSED := ss_hot,ff_cold,ff_low_hot,ss_rc_low,ff_rc_high
+CROSSED_BENCHES := startup headroom ladder_legs legs_loop subtha_step_ideal coarse_settle \
+	comp_decide refsettle coarse_disturb
+
+.PHONY: crossed
+crossed: requirements all
+	signoff sim flow/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $$(nproc)
+
 clean:
 	rm -rf build

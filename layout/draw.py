@@ -115,8 +115,9 @@ class Device:
         return self.gates[i] + self.length / 2
 
 
-def mos(lay, x, y, kind, width, length, nets):
-    """fingers of one diffusion, lower left corner at x, y; nets names each strip, None for a bare one"""
+def mos(lay, x, y, kind, width, length, nets, li_only=(), span=None):
+    """fingers of one diffusion, lower left corner at x, y; nets names each strip, None for a bare one;
+    the strips numbered in li_only get li and no m1, over span um at mid-height if span is given"""
     fingers = len(nets) - 1
     pitch = SD + length
     strips = [x + SD / 2 + i * pitch for i in range(fingers + 1)]
@@ -131,20 +132,23 @@ def mos(lay, x, y, kind, width, length, nets):
     for gate in gates:
         lay.rect("poly", gate, y - ENDCAP, gate + length, y1 + ENDCAP)
 
-    count = max(1, int((width - 0.12 + 0.17 + 1e-6) // 0.34))
-    column = count * 0.34 - 0.17
-    bottom = y + (width - column) / 2
-    mcons = max(1, int((column + 0.19 + 1e-6) // 0.36))
-    mcon_column = mcons * 0.36 - 0.19
-    for xc, net in zip(strips, nets):
+    for i, (xc, net) in enumerate(zip(strips, nets)):
         if net is None:
             continue
+        reach = span if span and i in li_only else width
+        count = max(1, int((reach - 0.12 + 0.17 + 1e-6) // 0.34))
+        column = count * 0.34 - 0.17
+        bottom = y + (width - column) / 2
         for j in range(count):
             lay.rect("licon", xc - 0.085, bottom + j * 0.34, xc + 0.085, bottom + j * 0.34 + 0.17)
         li_bottom, li_top = bottom - 0.08, bottom + column + 0.08
         if li_top - li_bottom < 0.34:
             li_bottom, li_top = (li_bottom + li_top) / 2 - 0.17, (li_bottom + li_top) / 2 + 0.17
         lay.rect("li", xc - 0.085, li_bottom, xc + 0.085, li_top)
+        if i in li_only:
+            continue
+        mcons = max(1, int((column + 0.19 + 1e-6) // 0.36))
+        mcon_column = mcons * 0.36 - 0.19
         mcon_bottom = y + (width - mcon_column) / 2
         for j in range(mcons):
             lay.rect("mcon", xc - 0.085, mcon_bottom + j * 0.36, xc + 0.085, mcon_bottom + j * 0.36 + 0.17)
@@ -194,9 +198,10 @@ def vwire(lay, layer, x, y0, y1, width):
     lay.rect(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
 
-def capacitor(lay, x0, y0, x1, y1):
-    """cap_mim_m3_1: bottom plate on m3, top plate reached through via3 to m4"""
-    lay.rect("m3", x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
+def capacitor(lay, x0, y0, x1, y1, margins=(0.14,) * 4):
+    """cap_mim_m3_1: bottom plate on m3 past the top plate by margins (left, bottom, right, top), top plate
+    reached through via3 to m4"""
+    lay.rect("m3", x0 - margins[0], y0 - margins[1], x1 + margins[2], y1 + margins[3])
     lay.rect("capm", x0, y0, x1, y1)
     lay.rect("m4", x0, y0, x1, y1)
     cuts(lay, "via3", x0 + 0.34, y0 + 0.34, x1 - 0.34, y1 - 0.34)
@@ -213,20 +218,25 @@ def via1_on(lay, x, y, rows=1):
 # capacitor quad, lower row at y = 0, gap between plates in both directions
 CAP_W, CAP_H, GAP = 27.0, 26.0, 6.0
 QUAD_MID = CAP_H + GAP / 2
-X_GP = -19.2       # gate net taken down from the lower left capacitor
+X_GP = -10.3       # gate net taken down from the lower left capacitor, at the follower's inner end
 
 
 def draw_quad(half, top):
     inner = GAP / 2
-    capacitor(half, -inner - CAP_W, 0, -inner, CAP_H)                       # gp
-    capacitor(half, -inner - CAP_W, CAP_H + GAP, -inner, 2 * CAP_H + GAP)   # gn
+    # the bottom plates reach past the top plates and take part of their fringe off the substrate, and on the
+    # outer edge they also cover the IBP and VSS spines
+    margins = (1.4, 0.8, 0.8, 0.8)
+    capacitor(half, -inner - CAP_W, 0, -inner, CAP_H, margins)                       # gp
+    capacitor(half, -inner - CAP_W, CAP_H + GAP, -inner, 2 * CAP_H + GAP, margins)   # gn
 
     # diagonal joins through the centre: bp and gp straight, bn and gn hop under on m2 and over on m5
+    # the straight join is 0.5 um wide and keeps 1.2 um from the m5 beside the crossing, because gn over gp
+    # loads both gates
     y = QUAD_MID
     for layer in ("m3", "m4"):
-        top.rect(layer, -3.5, y - 3.5, 1.0, y - 1.0)
-        top.rect(layer, -1.0, y - 3.0, 1.0, y + 3.0)
-        top.rect(layer, -1.0, y + 1.0, 3.5, y + 3.5)
+        top.rect(layer, -3.5, y - 3.5, 0.25, y - 2.0)
+        top.rect(layer, -0.25, y - 3.5, 0.25, y + 3.5)
+        top.rect(layer, -0.25, y + 2.0, 3.5, y + 3.5)
         top.rect(layer, -3.5, y - 0.6, -1.4, y + 3.5)
         top.rect(layer, 1.4, y - 3.5, 3.5, y + 0.6)
     top.rect("m2", -3.3, y - 0.5, 3.3, y + 0.5)
@@ -249,6 +259,7 @@ SOURCE_ROWS = [(14.96, -1, 1, True), (20.69, 1, -1, False), (26.8, -1, 1, True),
                (38.64, -1, 1, True)]
 SOURCE_TAPS = [14.2, 26.04, 37.88]
 IBP_X = -31.05
+IBP_Y = 44.8
 OUTP_X = -30.15
 VSS_X = -31.0
 VDDA_X = -8.0
@@ -274,10 +285,10 @@ def draw_sources(half, top):
             half.rect("li", IBP_X - 0.25, bar[1], bar[0], bar[3])
             cuts(half, "mcon", IBP_X - 0.085, bar[1] + 0.08, IBP_X + 0.085, bar[3] - 0.08)
 
-    # spines: IBP on m1 out over the top, OUTP on m2 down to the followers
-    ibp_top = 59.45
-    half.rect("m1", IBP_X - 0.25, SOURCE_ROWS[0][0] + 5.0, IBP_X + 0.25, ibp_top + 0.25)
-    half.rect("m1", IBP_X - 0.25, ibp_top - 0.25, 0, ibp_top + 0.25)
+    # spines: IBP on m1 across above the top row, where the bottom plates shield it from the gates, and OUTP
+    # on m2 down to the followers
+    half.rect("m1", IBP_X - 0.25, SOURCE_ROWS[0][0] + 5.0, IBP_X + 0.25, IBP_Y + 0.25)
+    half.rect("m1", IBP_X - 0.25, IBP_Y - 0.25, 0, IBP_Y + 0.25)
     half.rect("m2", OUTP_X - 0.25, 11.9, OUTP_X + 0.25, SOURCE_ROWS[-1][0] + 2.95)
     top.rect("m1", -0.4, 9.95, 0.4, SOURCE_TAPS[-1] + TAP_H)
 
@@ -290,22 +301,29 @@ def draw_sources(half, top):
 FOLLOWER_X = -29.6
 FOLLOWER_Y = 0.5
 FOLLOWER_TAP = 12.05
+# the follower's drain strips are contacted on li over their middle 2.7 um only, so that little VSS and dp1
+# metal lies along the gates, and the uncontacted p+ takes up to 30 mV off the drain-source voltage at the
+# strip ends (60 mV in low-power mode, where the VSS half carries the whole current)
+DRAIN_SPAN = 2.7
 
 
 def draw_followers(half, top):
     nets = ["OUTP" if i % 2 == 0 else ("VSS" if i < 10 else "dp1") for i in range(21)]
-    follower = mos(half, FOLLOWER_X, FOLLOWER_Y, "plvt", 11.2, 0.7, nets)
-    gate_bar(half, follower, -1)
+    drains = [i for i, net in enumerate(nets) if net != "OUTP"]
+    follower = mos(half, FOLLOWER_X, FOLLOWER_Y, "plvt", 11.2, 0.7, nets, li_only=drains, span=DRAIN_SPAN)
+    bar = gate_bar(half, follower, -1)
     tap(half, "n", follower.x0, FOLLOWER_TAP, follower.x1, FOLLOWER_TAP + TAP_H)
     half.rect("m1", OUTP_X - 0.25, FOLLOWER_TAP, -5.0, FOLLOWER_TAP + TAP_H)
     cuts(half, "via1", OUTP_X - 0.075, FOLLOWER_TAP + 0.13, OUTP_X + 0.075, FOLLOWER_TAP + 0.28)
-    half.rect("nwell", follower.x0 - 0.18, FOLLOWER_Y - 0.18, follower.x1 + 0.18, FOLLOWER_TAP + TAP_H + 0.18)
+    # the well covers the gate bar, which then couples to OUTP rather than to the substrate
+    half.rect("nwell", follower.x0 - 0.18, bar[1] - 0.3, follower.x1 + 0.18, FOLLOWER_TAP + TAP_H + 0.18)
 
     mid = FOLLOWER_Y + 5.6
     for xc, net in zip(follower.strips, nets):
         if net == "OUTP":
             vwire(half, "m1", xc, mid, FOLLOWER_TAP + TAP_H / 2, 0.26)
         else:
+            cuts(half, "mcon", xc - 0.085, mid - 0.26, xc + 0.085, mid + 0.26)
             via1_on(half, xc, mid, rows=2)
     half.rect("m2", VSS_X - 0.2, mid - 0.45, follower.strips[9] + 0.2, mid + 0.45)
     half.rect("m2", follower.strips[11] - 0.2, mid - 0.45, -8.85, mid + 0.45)
@@ -353,11 +371,15 @@ def draw_followers(half, top):
 SWITCH_TOP = -3.3
 NTAP = -2.9
 TRACK_BP, TRACK_INN, TRACK_DP1, TRACK_VCM = -4.25, -7.05, -5.7, -9.25
+X_VCM_CLAMP = -3.0   # gp strip of the clamp to VCM, beside the gate clamp so that the clamp net stays short
+X_CLAMP = -4.2       # gate contact of the clamp to VCM
+X_CLAMP_M1 = -0.78   # m1 of the gate clamp's gp strip
 DIST = {"clamp": -18.7, "hold": -19.5, "sample": -20.3, "SPEED": -21.1, "equalb": -21.9, "boostb": -22.7}
 
 
 def draw_switches(half, top):
-    tap(half, "p", -30.4, NTAP, -0.8, NTAP + TAP_H, metal=[(-30.4, X_GP - 0.5), (X_GP + 0.5, -0.8)])
+    segments = [(-30.4, X_VCM_CLAMP - 0.5), (X_VCM_CLAMP + 0.5, X_CLAMP_M1 - 0.35)]
+    tap(half, "p", -30.4, NTAP, -0.8, NTAP + TAP_H, metal=segments)
     cuts(half, "via1", VSS_X - 0.075, NTAP + 0.13, VSS_X + 0.075, NTAP + 0.28)
     half.rect("m1", VSS_X - 0.2, NTAP, -30.4, NTAP + TAP_H)
 
@@ -381,16 +403,15 @@ def draw_switches(half, top):
     stack(half, -20.8, (bar[1] + bar[3]) / 2, "li", "m3")
 
     # clamp of gp to VCM
-    clamp = mos(half, X_GP - 0.585, SWITCH_TOP - 2.0, "nlvt", 2.0, 0.15, ["VCM", "gp"])
-    half.rect("nsdm", hold.x1, SWITCH_TOP - 2.125, clamp.x0, SWITCH_TOP + 0.125)
+    clamp = mos(half, X_VCM_CLAMP - 0.585, SWITCH_TOP - 2.0, "nlvt", 2.0, 0.15, ["VCM", "gp"])
     bar = gate_bar(half, clamp, -1, contacts=False)
-    half.rect("poly", bar[0], bar[1], -18.5, bar[3])
-    via(half, "licon", -18.865, bar[1], -18.535, bar[3])
-    stack(half, -18.7, (bar[1] + bar[3]) / 2, "li", "m3")
+    half.rect("poly", X_CLAMP - 0.2, bar[1], bar[2], bar[3])
+    via(half, "licon", X_CLAMP - 0.165, bar[1], X_CLAMP + 0.165, bar[3])
+    stack(half, X_CLAMP, (bar[1] + bar[3]) / 2, "li", "m3")
     vwire(half, "m1", clamp.strips[0], SWITCH_TOP - 1.0, TRACK_VCM - 0.2, 0.26)
     via1_on(half, clamp.strips[0], TRACK_VCM, rows=2)
-    vwire(half, "m1", X_GP, SWITCH_TOP - 1.0, -1.7, 0.26)
-    half.rect("m1", X_GP, -1.83, -0.09, -1.57)
+    vwire(half, "m1", X_VCM_CLAMP, SWITCH_TOP - 1.0, -1.7, 0.26)
+    half.rect("m1", X_GP, -1.83, X_CLAMP_M1, -1.57)
     half.rect("m2", -21.0, TRACK_VCM - 0.35, 0, TRACK_VCM + 0.35)
 
     # SPEED switch under the switched follower half
@@ -403,14 +424,20 @@ def draw_switches(half, top):
     stack(half, -11.0, (bar[1] + bar[3]) / 2, "li", "m3")
 
     # gate clamp between the two gates, one finger on the axis
-    between = mos(top, -0.365, SWITCH_TOP - 14.0, "nlvt", 14.0, 0.15, ["gp", "gn"])
+    between = mos(top, -0.365, SWITCH_TOP - 14.0, "nlvt", 14.0, 0.15, ["gp", "gn"], li_only=(0, 1))
     bar = gate_bar(top, between, -1)
-    for xc in between.strips:
-        vwire(top, "m1", xc, SWITCH_TOP - 1.0, -1.7, 0.26)
     stack(top, 0.0, (bar[1] + bar[3]) / 2, "li", "m3")
 
+    # the li of each strip reaches out to an m1 column 0.78 um from the axis, so that the gp and gn m1 do
+    # not run side by side
+    y0, y1 = between.y0 + 0.1, between.y1 - 0.1
+    half.rect("li", X_CLAMP_M1 - 0.17, y0, between.strips[0], y1)
+    cuts(half, "mcon", X_CLAMP_M1 - 0.085, y0 + 0.03, X_CLAMP_M1 + 0.085, y1 - 0.03)
+    half.rect("m1", X_CLAMP_M1 - 0.115, y0, X_CLAMP_M1 + 0.115, y1)
+    vwire(half, "m1", X_CLAMP_M1, y1, -1.7, 0.26)
+
     # distribution tracks from the logic, and the drops onto the gate bars
-    ends = {"clamp": 18.7, "hold": 20.8, "sample": 26.0, "SPEED": 11.0}
+    ends = {"clamp": -X_CLAMP, "hold": 20.8, "sample": 26.0, "SPEED": 11.0}
     drops = {"clamp": -5.665, "hold": -11.665, "sample": -13.665, "SPEED": -11.665}
     for net, x in ends.items():
         y = DIST[net]
@@ -636,7 +663,7 @@ def draw_logic(top):
 def labels(top):
     ports = [("m2", "INN", -26.0, TRACK_INN), ("m2", "INP", 26.0, TRACK_INN), ("m2", "VCM", -15.0, TRACK_VCM),
              ("m1", "OUTP", -20.0, FOLLOWER_TAP + TAP_H / 2), ("m1", "OUTN", 20.0, FOLLOWER_TAP + TAP_H / 2),
-             ("m1", "IBP", 0.0, 59.45), ("m1", "VDDA", 0.0, 20.0), ("m1", "VSS", -25.0, VSS_RAIL + TAP_H / 2)]
+             ("m1", "IBP", 0.0, IBP_Y), ("m1", "VDDA", 0.0, 20.0), ("m1", "VSS", -25.0, VSS_RAIL + TAP_H / 2)]
     for layer, name, x, y in ports:
         top.label(layer, name, x, y)
 

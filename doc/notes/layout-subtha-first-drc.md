@@ -14,4 +14,4 @@ The nsdm of the hold switch and of the VCM clamp were 0.195 um apart, against 0.
 
 ## Fix
 
-One n-well covers the five source rows and their three tap rows. Every via1 is drawn with m1 and m2 reaching 0.085 um past the cuts along y, and the clamp's m1 runs 0.2 um past the VCM track. The gap between the two nsdm areas is filled. The next run had no DRC error in either deck.
+One n-well covers the five source rows and their three tap rows. Every via1 is drawn with m1 and m2 reaching 0.085 um past the cuts along y, and the clamp's m1 runs 0.2 um past the VCM track. The gap between the two nsdm areas is filled. The next run had no DRC error in either deck. The VCM clamp has since moved beside the gate clamp, and the fill went with it.
