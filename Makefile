@@ -67,5 +67,10 @@ CROSSED_BENCHES := startup headroom ladder_legs legs_loop subtha_step_ideal coar
 crossed: requirements all
 	signoff sim flow/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $$(nproc)
 
+# convert at tt over eight mismatch seeds; outside CI, every result goes into the README
+.PHONY: convert-mismatch
+convert-mismatch: requirements all
+	signoff sim flow/mismatch.toml convert --corner tt --samples 8 -j $$(nproc)
+
 clean:
 	rm -rf build
