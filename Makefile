@@ -72,5 +72,10 @@ crossed: requirements all
 convert-mismatch: requirements all
 	signoff sim flow/mismatch.toml convert --corner tt --samples 8 -j $$(nproc)
 
+# supply current of each block in both modes, for the power table; outside CI
+.PHONY: power-split
+power-split: requirements all
+	signoff sim flow/datasheet.toml power_split power_split_lp --corner tt -j 2
+
 clean:
 	rm -rf build
