@@ -2,6 +2,7 @@ comp_coarse offset at its outermost threshold
 .option num_threads=1
 .param speed=1
 .param unit={5u*(0.25+0.75*speed)}
+.param fingers={3+9*speed}
 .param tper={12.5n/(0.25+0.75*speed)}
 .param span=12m
 .param nramp=240
@@ -18,9 +19,12 @@ ibn vdda ibn {unit}
 xbiasn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tap followers, tap 8 to vrp and tap 120 to vrn
+* a quarter of the fingers conduct in low-power mode, as in the real followers, so the
+* shift is the same in both modes
 .subckt tapfollower in out ibp vdda
-xsrc out ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 m=50 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfol 0 in out out sky130_fd_pr__pfet_01v8_lvt w=112 l=0.7 nf=10 ad=32.48 as=32.48 pd=229.8 ps=229.8
+xsrc out ibp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfol 0 in out out sky130_fd_pr__pfet_01v8_lvt w={11.2*fingers} l=0.7 nf={fingers}
++ ad={3.248*fingers} as={3.248*fingers} pd={22.98*fingers} ps={22.98*fingers}
 .ends
 vt8 t8 0 0.081272
 vt120 t120 0 0.518744

@@ -17,10 +17,27 @@ xinbr cn VRN tb VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1.4 nf=2 ad=9.28 as=9.28 
 xcasn outn VDDA cn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcasp outp VDDA cp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* loads, 27 kohm for a 0.4 V drop
+* loads, 26.7 kohm with the switch for a 0.4 V drop
 * a larger drop leaves the cascode in triode after a full-scale sample
-xloadn VDDA outn VSS sky130_fd_pr__res_high_po_0p69 l=56
-xloadp VDDA outp VSS sky130_fd_pr__res_high_po_0p69 l=56
+xloadn midn outn VSS sky130_fd_pr__res_high_po_0p69 l=55.2
+xloadp midp outp VSS sky130_fd_pr__res_high_po_0p69 l=55.2
+
+* low-power segments, shorted in fast mode
+* the load grows 3.5 times rather than 4, which keeps the fast-mode gain at the pair's
+* higher gm/id; four times left the coarse outputs too slow to recover from a
+* full-scale sample at ss
+xsegn VDDA midn VSS sky130_fd_pr__res_high_po_0p69 l=142
+xsegp VDDA midp VSS sky130_fd_pr__res_high_po_0p69 l=142
+xshortn midn offn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshortp midp offp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* switch drivers, one a side
+* with one gate line for both switches, half the mismatch runs stopped at the first
+* time step
+xoffnn offn SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffnp offn SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffpn offp SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffpp offp SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output caps for the strobe charge, small so a full-scale sample clears in time
 xcapn outn VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6

@@ -16,9 +16,26 @@ xinbr cn VRN tb VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.9 nf=4 ad=11.6 as=11.6 
 xcasn outn VDDA cn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcasp outp VDDA cp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* loads, 16.6 kohm for a 0.5 V drop
-xloadn VDDA outn VSS sky130_fd_pr__res_high_po_1p41 l=71
-xloadp VDDA outp VSS sky130_fd_pr__res_high_po_1p41 l=71
+* loads, 16.7 kohm with the switch for a 0.5 V drop
+xloadn midn outn VSS sky130_fd_pr__res_high_po_1p41 l=69.3
+xloadp midp outp VSS sky130_fd_pr__res_high_po_1p41 l=69.3
+
+* low-power segments, shorted in fast mode
+* the load grows 3.5 times rather than 4, which keeps the fast-mode gain at the pair's
+* higher gm/id; four times left the coarse outputs too slow to recover from a
+* full-scale sample at ss
+xsegn VDDA midn VSS sky130_fd_pr__res_high_po_0p69 l=88.4
+xsegp VDDA midp VSS sky130_fd_pr__res_high_po_0p69 l=88.4
+xshortn midn offn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshortp midp offp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* switch drivers, one a side
+* with one gate line for both switches, half the mismatch runs stopped at the first
+* time step
+xoffnn offn SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffnp offn SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffpn offp SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffpp offp SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output caps, so the latch inputs take less of the signal at the strobe
 xcapn outn VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

@@ -19,11 +19,19 @@ RES_CAP_FF_UM2 = 0.106
 
 MIM_FF_UM2 = 2.0
 
-# ladder ends and the follower shift at tap -4 (benches/follower_shift.sp, fast mode)
+# ladder bottom and the follower shift at tap -4, ff, 85 C, the same in both modes
+# because the followers keep their current density
 TAP_BOTTOM_V = 0.0344
 SHIFT_FF_V = 0.521
-SHIFT_FF_LOW_POWER_V = 0.366
 TAIL_MARGIN_V = 0.1
+
+# low-power mode divides every bias current by this
+LOW_POWER_DIVIDE = 4
+
+# load switch, pfet_01v8 w=8 l=0.15, on in fast mode. The tables hold saturated
+# devices only, so its on-resistance is read from the operating point at tt
+# (350 ohm at ff, 470 ohm at ss).
+SWITCH_OHM = 400.0
 
 # lvt pair vgs at ff, 85 C less the table's value at tt, same current (headroom probe)
 VGS_FF_SHIFT_V = -0.055
@@ -44,13 +52,13 @@ DESIGN = {
         "tail_ua": 30.0, "sigma_target_mv": 2.3, "pair_share_mv": 1.85,
         "pair_w": 40.0, "pair_l": 0.9, "drop_v": 0.5, "res_w": 1.41,
         "latch_w": 6.0, "latch_l": 0.5, "mim_side_um": 2.2,
-        "cascode_w": 12.0, "cascode_l": 0.5,
+        "cascode_w": 12.0, "cascode_l": 0.5, "segment_w": 0.69,
     },
     "comp_coarse": {
         "tail_ua": 15.0, "sigma_target_mv": 2.7, "pair_share_mv": 1.65,
         "pair_w": 32.0, "pair_l": 1.4, "drop_v": 0.4, "res_w": 0.69,
         "latch_w": 6.0, "latch_l": 0.5, "mim_side_um": 1.6,
-        "cascode_w": 6.0, "cascode_l": 1.0,
+        "cascode_w": 6.0, "cascode_l": 1.0, "segment_w": 0.69,
     },
 }
 
@@ -78,6 +86,12 @@ def resistor(ohms, width):
     }
 
 
+def series_sigma_pct(parts):
+    """Mismatch of resistors in series, from (ohms, sigma_pct) of each."""
+    total = sum(ohms for ohms, _ in parts)
+    return math.sqrt(sum((ohms * pct) ** 2 for ohms, pct in parts)) / total
+
+
 def size(name, tables="build/tables"):
     design = DESIGN[name]
     lvt = load("nfet_01v8_lvt", tables)
@@ -95,14 +109,28 @@ def size(name, tables="build/tables"):
     point = at_density(lvt, 1.0, per_square)
     gm_us = point["gm_id"] * device_ua
     tail_ff = TAP_BOTTOM_V + SHIFT_FF_V - (point["vgs"] + VGS_FF_SHIFT_V)
-    quarter = at_density(lvt, 1.0, per_square / 4)
-    tail_ff_low_power = TAP_BOTTOM_V + SHIFT_FF_LOW_POWER_V - (quarter["vgs"] + VGS_FF_SHIFT_V)
+    quarter = at_density(lvt, 1.0, per_square / LOW_POWER_DIVIDE)
+    gm_low_power_us = quarter["gm_id"] * device_ua / LOW_POWER_DIVIDE
+    tail_ff_low_power = TAP_BOTTOM_V + SHIFT_FF_V - (quarter["vgs"] + VGS_FF_SHIFT_V)
 
-    # loads: each carries one device of each pair, so the whole tail current
+    # loads: each carries one device of each pair, so the whole tail current.
+    # The lower segment and the switch make the fast-mode load. The upper segment is
+    # added in low-power mode and sized for the same gain, not the same drop: the pair
+    # has a higher gm/ID at a quarter of the current, and a load four times larger
+    # left the coarse output too slow to recover from a full-scale sample at ss.
     ohms = design["drop_v"] / (design["tail_ua"] * 1e-6)
-    load_res = resistor(ohms, design["res_w"])
+    load_res = resistor(ohms - SWITCH_OHM, design["res_w"])
+    ohms_low_power = ohms * LOW_POWER_DIVIDE * point["gm_id"] / quarter["gm_id"]
+    segment_ohms = ohms_low_power - ohms + SWITCH_OHM
+    segment = resistor(segment_ohms, design["segment_w"])
     gain = gm_us * 1e-6 * ohms
+    gain_low_power = gm_low_power_us * 1e-6 * ohms_low_power
+    drop_low_power = design["tail_ua"] / LOW_POWER_DIVIDE * 1e-6 * ohms_low_power
     sigma_load = math.sqrt(2) * load_res["sigma_pct"] / 100 * design["drop_v"] / gain * 1e3
+    sigma_low_power_pct = series_sigma_pct([(ohms - SWITCH_OHM, load_res["sigma_pct"]),
+                                            (segment_ohms, segment["sigma_pct"])])
+    sigma_load_low_power = (math.sqrt(2) * sigma_low_power_pct / 100 * design["drop_v"]
+                            / gain_low_power * 1e3)
 
     # latch: its input capacitance shares the preamp output charge at the strobe
     latch = standard.by_vgs(design["latch_l"], LATCH_VGS_V)
@@ -110,11 +138,15 @@ def size(name, tables="build/tables"):
     node_cap = (NODE_PARASITIC_FF + load_res["end_cap_ff"]
                 + MIM_FF_UM2 * design["mim_side_um"] ** 2)
     gain_strobe = gain * node_cap / (node_cap + latch_cap)
+    gain_strobe_low_power = gain_low_power * node_cap / (node_cap + latch_cap)
     sigma_latch_own = (math.sqrt(2) * AVT_MV_UM["nfet_01v8"]
                        / math.sqrt(design["latch_w"] * design["latch_l"]) * LATCH_OTHERS)
     sigma_latch = sigma_latch_own / gain_strobe
+    sigma_latch_low_power = sigma_latch_own / gain_strobe_low_power
 
     sigma = math.sqrt(sigma_pair ** 2 + sigma_load ** 2 + sigma_latch ** 2)
+    sigma_low_power = math.sqrt(sigma_pair ** 2 + sigma_load_low_power ** 2
+                                + sigma_latch_low_power ** 2)
     tau_ns = ohms * (node_cap + 0.3 * latch_cap) * 1e-15 * 1e9
 
     # gate of one input device, the table's cgg scaled from 1 um
@@ -133,7 +165,12 @@ def size(name, tables="build/tables"):
         "load_ohm": ohms,
         "load_w_um": design["res_w"],
         "load_l_um": load_res["length_um"],
+        "segment_w_um": design["segment_w"],
+        "segment_l_um": segment["length_um"],
+        "drop_v": design["drop_v"],
+        "drop_low_power_v": drop_low_power,
         "preamp_gain": gain,
+        "preamp_gain_low_power": gain_low_power,
         "preamp_tau_ns": tau_ns,
         "cascode_w_um": design["cascode_w"],
         "cascode_l_um": design["cascode_l"],
@@ -142,10 +179,14 @@ def size(name, tables="build/tables"):
         "latch_cap_ff": latch_cap,
         "node_cap_ff": node_cap,
         "gain_at_strobe": gain_strobe,
+        "gain_at_strobe_low_power": gain_strobe_low_power,
         "sigma_pair_mv": sigma_pair,
         "sigma_load_mv": sigma_load,
+        "sigma_load_low_power_mv": sigma_load_low_power,
         "sigma_latch_mv": sigma_latch,
+        "sigma_latch_low_power_mv": sigma_latch_low_power,
         "sigma_mv": sigma,
+        "sigma_low_power_mv": sigma_low_power,
         "sigma_target_mv": design["sigma_target_mv"],
         "pair_gate_ff": gate_ff,
     }

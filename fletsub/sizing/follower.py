@@ -194,7 +194,7 @@ def delays(tables):
     }
 
 
-def helper(tables):
+def slew_help(tables):
     """Recovery time of the coarse follower's coupled source units."""
     source = load("pfet_01v8", tables)
     width = HELPER_UNITS * SOURCE_UNIT[0]
@@ -239,7 +239,7 @@ def sizes(tables="build/tables"):
                         "hold_ohm": triode_ohm(load("nfet_01v8", tables), VDD - VCM, HOLD_W)},
         "plates_um": {"count": PLATES, "w": PLATE[0], "l": PLATE[1]},
         "delays": delays(tables),
-        "coarse_helper": helper(tables),
+        "coarse_slew_help": slew_help(tables),
         "headroom_tt_v": VDD - (TOP_TAP + sub["vsg"]),
         "subtha_error_5ns_no_boost_mv": 2 * settle_error_mv(sub["tau_ns"], HALF_SCALE, window),
         "coarse_error_q2_no_help_mv": 2 * settle_error_mv(coarse["tau_ns"], 2 * HALF_SCALE,

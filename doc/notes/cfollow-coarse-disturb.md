@@ -2,7 +2,7 @@
 
 ## Observation
 
-coarse_disturb (the lead's bench, 4.75 mV from the outermost coarse thresholds after a full-scale sample of the other sign) gives 2 wrong decisions at tt, 2 at ss and 1 at ff with the new subtha and cfollow. The wrong ones are the decisions that should leave the range (comparator 15 above its threshold, comparator 1 below it).
+coarse_disturb (4.75 mV from the outermost coarse thresholds after a full-scale sample of the other sign) gives 2 wrong decisions at tt, 2 at ss and 1 at ff with the new subtha and cfollow. The wrong ones are the decisions that should leave the range (comparator 15 above its threshold, comparator 1 below it).
 
 ## Cause
 

@@ -20,7 +20,7 @@ A full-scale step moves each input 0.5 V. The rising output's follower is cut of
 | coarse_settle, unit 3.75 uA | 0.51 mV | not run | 6.20 mV |
 | cfollow_settle20 (low-power mode, 20 MS/s, unit 1.25 uA) | 0.25 mV | 0.14 mV | 1.41 mV |
 
-Helpers of 10 to 20 units, 16 to 22 um caps and 0.4 to 1.8 kohm were run. Slow recovery (1.2 ns) left the helper current raised at the strobe and overshot at tt, and stronger coupling overshot at every corner. The kept one is within 0.15 mV of the limit at tt and ff.
+Slew-help sources of 10 to 20 units, 16 to 22 um caps and 0.4 to 1.8 kohm were run. Slow recovery (1.2 ns) left the slew-help current raised at the strobe and overshot at tt, and stronger coupling overshot at every corner. The kept one is within 0.15 mV of the limit at tt and ff.
 
 ## Still open
 

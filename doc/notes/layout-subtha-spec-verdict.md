@@ -10,4 +10,4 @@ subtha_step loads the subTHA with the fine bank and the reference ladder. signof
 
 ## Still open
 
-The row can pass only when comp_fine, refladder and refladder_legs are drawn. Until then signoff's rules call for a row `subtha:spec:subtha_settling` in signoff/pending, which was not added here because that file belongs to the lead.
+The row can pass only when comp_fine, refladder and refladder_legs are drawn. Until then the row stands in signoff/pending as `subtha:spec:subtha_settling`.

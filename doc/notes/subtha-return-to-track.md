@@ -22,6 +22,6 @@ The window runs from the input switch closing to the clamp opening. The gate cha
 
 ## Effect on the coarse taps
 
-coarse_kick (the lead's bench, not changed) gives 0.72 mV at tt and 0.57 mV at ff against 1 mV. At ss the bench's last strobe falls after the end of its transient, so only strobe 4 was read (0.92 mV in a run with a cell that differed only by an unused inverter).
+coarse_kick (unchanged) gives 0.72 mV at tt and 0.57 mV at ff against 1 mV. At ss the bench's last strobe falls after the end of its transient, so only strobe 4 was read (0.92 mV in a run with a cell that differed only by an unused inverter).
 
 coarse_disturb still fails (2 wrong decisions at tt and ss, 1 at ff). The cause is in the coarse path and is described in cfollow-coarse-disturb.md.
