@@ -48,6 +48,7 @@ test: requirements
 
 # every configuration in signoff/; the channel's last, as it takes longest
 signoff: requirements all
+	signoff run signoff/comp_fine.toml
 	signoff run signoff/subtha.toml
 	signoff run signoff/fletsub.toml
 
@@ -56,6 +57,7 @@ signoff: requirements all
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/draw.py build/layout/subtha.gds
+	$(PYTHON) layout/comp_fine.py build/layout
 
 # each block's shortest bench at the corner crossings that the locked set leaves out;
 # outside CI, the table goes into doc/notes/crossed-corners.md

@@ -10,6 +10,9 @@ xinap cn VIP ta VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.9 nf=4 ad=11.6 as=11.6 
 xinar cp VRP ta VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.9 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xinbn cp VIN tb VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.9 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xinbr cn VRN tb VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.9 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* end fingers of the two input rows, shorted to their tails
+xdummya ta ta ta VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.9 m=2
+xdummyb tb tb tb VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.9 m=2
 
 * cascodes, gate on vdda
 * lvt keeps cn and cp high enough for the pair at tap 132 (ss)
@@ -17,15 +20,27 @@ xcasn outn VDDA cn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd
 xcasp outp VDDA cp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * loads, 16.7 kohm with the switch for a 0.5 V drop
-xloadn midn outn VSS sky130_fd_pr__res_high_po_1p41 l=69.3
-xloadp midp outp VSS sky130_fd_pr__res_high_po_1p41 l=69.3
+* folded in three and four segments; each segment adds its own end resistance, so the
+* lengths are 67.08 and 86.02 um in all, which keeps the resistance of 69.3 and 88.4 um strips
+xloadn1 outn loadn1 VSS sky130_fd_pr__res_high_po_1p41 l=22.36
+xloadn2 loadn1 loadn2 VSS sky130_fd_pr__res_high_po_1p41 l=22.36
+xloadn3 loadn2 midn VSS sky130_fd_pr__res_high_po_1p41 l=22.36
+xloadp1 outp loadp1 VSS sky130_fd_pr__res_high_po_1p41 l=22.36
+xloadp2 loadp1 loadp2 VSS sky130_fd_pr__res_high_po_1p41 l=22.36
+xloadp3 loadp2 midp VSS sky130_fd_pr__res_high_po_1p41 l=22.36
 
 * low-power segments, shorted in fast mode
 * the load grows 3.5 times rather than 4, which keeps the fast-mode gain at the pair's
 * higher gm/id; four times left the coarse outputs too slow to recover from a
 * full-scale sample at ss
-xsegn VDDA midn VSS sky130_fd_pr__res_high_po_0p69 l=88.4
-xsegp VDDA midp VSS sky130_fd_pr__res_high_po_0p69 l=88.4
+xsegn1 midn segn1 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegn2 segn1 segn2 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegn3 segn2 segn3 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegn4 segn3 VDDA VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegp1 midp segp1 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegp2 segp1 segp2 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegp3 segp2 segp3 VSS sky130_fd_pr__res_high_po_0p69 l=21.505
+xsegp4 segp3 VDDA VSS sky130_fd_pr__res_high_po_0p69 l=21.505
 xshortn midn offn VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xshortp midp offp VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -40,8 +55,6 @@ xoffpp offp SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * output caps, so the latch inputs take less of the signal at the strobe
 xcapn outn VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcapp outp VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-cw_outn outn VSS 2f
-cw_outp outp VSS 2f
 
 * strongarm
 xsatail tail CKF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,8 +70,6 @@ xrslp lp CKF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xrsln ln CKF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsdp dp CKF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsdn dn CKF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_lp lp VSS 1f
-cw_ln ln VSS 1f
 
 * output buffers
 * the latch nodes must not see the sr latch state, which biases the decision
@@ -76,7 +87,5 @@ xqbp1 qba sp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xqbp2 QB Q qba VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqbn1 QB sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xqbn2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cw_q Q VSS 2f
-cw_qb QB VSS 2f
 
 .ends comp_fine

@@ -41,8 +41,8 @@ Pins
        (1.0 Vpp differential, 1 LSB = 7.8125 mV)
    * - VREFT, VREFB
      - in
-     - ladder ends at the input's level, 0.5656 V and 0.0344 V (136 half-LSB
-       steps of 3.906 mV)
+     - ladder ends at the input's level, 0.5656 V and 0.0344 V (140 segments
+       of 3.794 mV, so taps -4 to 132 step by g times half an LSB)
    * - VCM
      - in
      - 0.30 V, the subTHA's clamp and hold level
@@ -52,7 +52,8 @@ Pins
    * - SYNC
      - in
      - high for one CK2X period from q0 of a sample; sampled on the falling
-       CK2X edge at q1, so it may arrive up to T/4 early or late
+       CK2X edge at q1, so it may arrive up to 2.8 ns early or late at
+       80 MS/s (T/4 less setup and hold)
    * - RST_N
      - in
      - reset of the logic, active low
@@ -81,11 +82,13 @@ through pfet_01v8_lvt source followers of one finger design (W = 11.2 um,
 L = 0.7 um, 25 uA a finger in fast mode), so the followers' level shift
 cancels against the ladder at every corner.
 
-Every follower keeps its finger density in both modes. It is drawn as four
-equal sections, and in low-power mode three of them have their drains opened
-by an nfet_01v8 switch on SPEED, so the remaining quarter carries the quarter
-current at the density of fast mode. The level shift, and with it the headroom
-of the preamplifier tails at the bottom tap, is then the same in both modes.
+Every follower is drawn as two equal halves, and in low-power mode one half
+has its drain opened by an nfet_01v8 switch on SPEED, so the remaining half
+carries the quarter current at half the finger density of fast mode. Quarter
+sections would keep the density, but one section's mismatch doubled the
+low-power follower offset (12.15 mV against 7.76 mV, 3 sigma), so halves were
+kept. The shift is smaller in low-power mode, and tail_headroom is judged in
+both modes.
 
 The ladder current does not scale with SPEED. It reaches the ladder through
 compensation legs copied from a res_high_po replica of the ladder, so the end
@@ -102,7 +105,16 @@ follower's gate, at VCM. At the hold edge the clamp opens and sets the
 sampling instant, the input switch opens after it, and a hold switch returns
 the lower plate to VCM. The gate settles at VCM - g(V_in - VCM) with
 g = C_H/(C_H + C_gate), so the output is inverted (the fine bank's positive
-input comes from the INN side). g must be at least 0.985.
+input comes from the INN side). g is about 0.973 on the drawn subTHA.
+
+The fine path sees the input through g and the coarse path does not. The end
+followers therefore drive the ladder through two extra segments at each end,
+so taps -4 to 132 span 136/140 of VREFT - VREFB and the fine thresholds shrink
+with the held signal. Coarse threshold j sits at tap 64 + (8j - 64)/G with
+G = 0.970, rounded to the nearest tap and away from mid-scale on a tie
+(taps 6, 15, 23, 31, 39, 48, 56, 64, 72, 80, 89, 97, 105, 113 and 122), so
+each sub-range boundary falls within half a tap of 8j as the fine bank sees
+it.
 
 Fine references and the selector
 --------------------------------
@@ -192,13 +204,14 @@ computed in Python. Currents are for fast mode at the typical corner.
        g at least 0.985; pedestal and offset under 3 mV
    * - cfollow
      - INP INN SPEED OUTP OUTN IBP VDDA VSS
-     - 2 x 350 uA
+     - 2 x 300 uA
      - settles to 1 mV in T/2 into the coarse bank
    * - refladder
      - VREFT VREFB THC[15:1] RCP/RCN[15:1] RFP/RFN[15:1] IBP IBN SPEED VDDA
        VDDD VSS
      - end followers + ladder
-     - res_high_po ladder of 136 segments at 150 to 250 uA; fine references
+     - res_high_po ladder of 136 tap segments and two end segments at each
+       end, at 150 to 250 uA; fine references
        within 1 mV by the fine strobe after a jump from sub-range 0 to 15
        and back at ss, -40 C, in both modes; reference error from mismatch
        under 0.1 LSB (1 sigma)
@@ -297,8 +310,8 @@ its next stage.
 Changes since the first review
 ------------------------------
 
-The first landed channel was reviewed against its simulations, and five
-changes followed.
+The first landed channel was reviewed against its simulations, and the
+changes below followed.
 
 1. The subTHA returns to track a local delay after CKC rises, together with
    the start of acquisition, instead of 1 ns after q1. At q1 + 1 ns the held
@@ -312,9 +325,21 @@ changes followed.
    the merge forms its coarse code by the same rule. Before, a lone bubble
    could make the merge and the decoder disagree by 8 LSB, or connect two
    sub-ranges to the fine lines at once.
-4. Every follower keeps its finger density in low-power mode. Before, the
-   follower shift fell by 155 mV at a quarter of the current, and the tail
-   margin at tap -4 (ff, 85 C) was 64 mV against 100 mV in low-power mode.
+4. Every follower is split in two halves, and SPEED opens the drain of one
+   of them in low-power mode. Before, the whole follower ran at a quarter of
+   its current, its shift fell by 155 mV, and the tail margin at tap -4
+   (ff, 85 C) was 64 mV against 100 mV in low-power mode.
 5. The preamplifier loads follow SPEED. Before, the low-power preamplifier
    gain fell to about 1.5 and the latch offset reached the input nearly
    undivided.
+6. The coarse thresholds sit at tap 64 + (8j - 64)/G with G = 0.970 instead
+   of tap 8j. The fine bank sees the input through the subTHA's
+   charge-sharing gain and the coarse bank does not, so with taps at 8j the
+   outermost boundaries were 1.8 LSB off, half the redundancy.
+7. The end followers drive the ladder through two extra segments at each end
+   instead of one, so the fine thresholds shrink by 136/140 with the drawn
+   subTHA's g of about 0.973. With one segment the channel's gain was about
+   0.987 and convert's end codes moved by a code.
+8. subtha and comp_fine are drawn, and every channel run simulates them from
+   their extracted netlists (capacitance only).
+

@@ -107,17 +107,20 @@ Second review
        shared input 2.1 ns before the coarse strobe, leaving the coarse
        follower tens of mV off at q2 after a full-scale swing.
      - serious
-     - From q1 + delta both plates of C_H sit at VCM. The input switch closes
-       about 0.4 ns after CKC rises, once the coarse latches have decided, and
-       C_H settles from then to q3. The subTHA takes CKC as a port.
+     - The subTHA keeps holding through TRK's rise. A gate delay inside the
+       subTHA closes the clamp and the input switch together about 0.4 ns
+       (tt) to 0.6 ns (ss) after CKC rises, and C_H acquires from there to
+       q3 straight from the previous sample. The subTHA takes CKC as a port.
      - coarse_settle runs the subTHA on the same 100-ohm input (row
        coarse_settling)
    * - 2
      - The coarse follower at 112 uA slews after a full-scale step and misses
        its 1 mV, and nothing measured it.
      - serious
-     - cfollow at 2 x 350 uA (14 fingers) at the channel's current density;
-       250 uA left 6.3 mV at tt into the real 2.06 pF coarse bank.
+     - cfollow at 2 x 300 uA (12 fingers) at the channel's current density,
+       with 18 of each side's 60 source units driven harder by the opposite
+       input through 1 pF while it slews; 250 uA alone left 6.3 mV at tt into
+       the real 2.06 pF coarse bank.
      - coarse_settle with the real coarse bank (row coarse_settling);
        coarse_offset (row coarse_offset_sigma)
    * - 3
@@ -143,3 +146,165 @@ Second review
        subTHA output and the fine references at each fine strobe, which are
        continuous, on the same ramp.
      - agree (pending)
+
+Review of the first landed channel
+----------------------------------
+
+The first landed channel was read against its own whole-channel waveforms at
+tt. Each case below has a short bench or a project row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - The held outputs' return to reset at q1 + 1 ns drove about 100 fC
+       through the fine preamplifiers into the bottom taps 2.1 ns before the
+       coarse strobe. The coarse threshold at tap 8 moved with the history
+       (28.9 mV between two histories at the strobe, tt, landed design).
+     - serious
+     - The subTHA returns to track a gate delay after CKC, once the coarse
+       latches have decided. The kick now lands after the coarse strobe.
+     - coarse_kick, row coarse_reference_kick, every corner (0.72, 0.92 and
+       0.57 mV at tt, ss and ff against 1 mV)
+   * - L2
+     - The fine references are kicked at every hold edge, and refsettle's
+       capacitor stand-ins could not show it.
+     - serious
+     - refsettle and refsettle_lp run the real subTHA, cfollow, both banks and
+       the ladder. The quiet reference is each tap 50 ns after CK2X stops.
+       The residual at ss is still over its limit (see signoff/pending and
+       doc/notes/reference-settling.md for the attempts).
+     - refsettle, row reference_settling (open); refsettle_lp, row
+       reference_settling_lp
+   * - L3
+     - The subTHA's own time constant left about 3 mV at 5 ns before any
+       reference kick.
+     - serious
+     - A pmos pulls each output up for about 1 ns after the hold edge in fast
+       mode, the hold switch closes one stage after the clamp opens, and an
+       output equalizer holds the outputs together while the clamp is
+       closed.
+     - subtha_step_ideal with ideal taps (row subtha_own_settling, and
+       subtha_settling on the drawn subTHA in signoff/subtha.toml)
+   * - L4
+     - In low-power mode the preamplifier tails fell by four and their loads
+       did not, so the preamplifier gain fell to about 1.5 and the latch
+       offset reached the input nearly undivided (4.29 and 4.54 mV sigma at
+       tt, fine and coarse, 40 samples).
+     - serious
+     - The preamplifier loads follow SPEED with a switched segment, 3.5 times
+       the fast-mode load in low-power mode.
+     - fine_offset_lp and coarse_offset_lp, rows fine_offset_lp_sigma and
+       coarse_offset_lp_sigma (40 samples); comp_decide_lp
+   * - L5
+     - A single coarse bubble made the merge and the decoder pick different
+       sub-ranges, or connected two sub-ranges at once.
+     - minor
+     - One majority-of-three filter in front of both the decoder and the
+       merge's ones count.
+     - merge_decoder in Icarus over all 32768 coarse words, rows
+       merge_decoder and decoder_single_bubble
+   * - L6
+     - Whole-channel runs cost four times the plan, and CI took 105 of its
+       120 minutes before the drawn core.
+     - serious
+     - The time was split first (doc/notes/channel-run-time.md). The channel
+       decks use ngspice's xtrtol = 7 and skip XSPICE's operating-point
+       alternation, and the planted circuit fault is aimed at a
+       one-comparator bench.
+     - doc/benches.md
+
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read only the specification and doc/architecture.rst after
+changes 1 to 8 and worked cases through them by hand. Nothing was simulated
+for the review itself. The status column says what was run since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Test or run
+   * - P1
+     - Acquisition now runs from q2 + d to q3 (about 2.5 ns at ss), starting
+       from the previous held charge. For samples alternating across full
+       scale the held value keeps exp(-t/tau) of the previous one, and no
+       bench measures it.
+     - serious
+     - Held. Alternating full-scale levels are what convert applies, and
+       convert misses at most corners. A clamp between the gates twice and
+       three times as wide (shorter tau) did not lower convert's error at
+       ss, so most of that error is not this memory (see
+       doc/notes/convert-alternating-levels.md). Open.
+     - convert; subtha_step's offset after a full-scale sample
+   * - P2
+     - Coarse thresholds can only sit on whole taps, so four of them are
+       3.4 mV off their boundaries, and with the low-power follower
+       mismatch (7.76 mV, 3 sigma) the redundancy budget no longer closes in
+       low-power mode.
+     - serious
+     - Held as arithmetic. Half-tap thresholds (RCP and RCN taps differing
+       by an odd count) were not built. Open, with follower_mismatch_lp.
+     - follower_mismatch_lp (pending); coarse_disturb (pending)
+   * - P3
+     - The subtha budget still asks for g of at least 0.985 while the ladder
+       and the coarse taps are set for g of about 0.973.
+     - serious
+     - Held. subtha_gain stays a row at 0.985 and is pending; the channel is
+       set for the drawn g.
+     - subtha_step (row subtha_gain)
+   * - P4
+     - The return to track at q2 + d lands while the coarse latches may still
+       be deciding, and coarse_kick looks only at tap voltages.
+     - latent
+     - Partly covered. coarse_disturb checks decisions 4.75 mV from the
+       outermost thresholds after a full-scale sample of the other sign, and
+       it misses.
+     - coarse_disturb, coarse_disturb_lp (pending)
+   * - P5
+     - The low-power budget was not written down by block.
+     - latent
+     - Held. The power by block in both modes is in the README.
+     - power_split, power_split_lp
+   * - P6
+     - A SYNC window of a full T/4 leaves no margin for setup and hold.
+     - minor
+     - Already handled: the pin is specified as plus or minus 2.8 ns at
+       80 MS/s.
+     - sync_skew
+   * - P7
+     - A fine decision that uses all of T/4 ends after THF is captured at q2.
+     - minor
+     - Already handled: fine_decision is limited to 2.1 ns.
+     - comp_decide, fine_decide
+   * - P8
+     - 575 uA at 25 uA a finger is 23 fingers, which cannot be halved.
+     - minor
+     - Wrong for the built cell: the subTHA follower has 20 fingers in two
+       halves of 10.
+     - cells/subtha.sp
+   * - P9
+     - Numbers left stale by the extra end segments (step size, segment
+       count, replica length, source margin above tap 132).
+     - minor
+     - The plan's numbers were updated. The replica already counts the end
+       segments (140 units a leg ratio). The source margin above tap 132 was
+       not checked at the end-follower node.
+     - ladder_legs (leg_match), headroom
+   * - P10
+     - No estimate of CPU time, and capacitance-only extraction drops the
+       input path's wire resistance.
+     - latent
+     - Run times are in doc/benches.md. RC extraction was not run.
+     - doc/benches.md

@@ -448,8 +448,8 @@ def coarse_disturb(speed):
     from fletsub.sizing.refladder import DRAWN
     period = 12.5e-9 if speed else 50e-9
     margin = 4.75e-3
-    # the followers drive the ladder through one extra segment at each end, which shrinks
-    # every threshold by 136/138
+    # the followers drive the ladder through extra segments at each end, which shrink
+    # every threshold
     segments = 136
     high = (coarse_taps()[15] - 64) * LSB * segments / (segments + 2 * DRAWN["end_segments"])
     cases = [(-0.45, high + margin, 15, 1), (-0.45, high - margin, 15, 0),

@@ -68,8 +68,8 @@ def ladder(lines):
         for j in range(S["res_parallel"]):
             lines.append(f"xrl_{name}_{j} {strip_end(index, j)} {strip_end(index + 1, j)} VSS {unit}")
     lines.append("")
-    lines.append("* end segments: the followers drive one segment outside taps -4 and 132, which")
-    lines.append("* shrinks the span by the subTHA's charge-sharing gain (about 0.985)")
+    lines.append(f"* end segments: the followers drive {S['end_segments']} segments outside taps -4 and 132,")
+    lines.append(f"* which shrink the span by {136 / (136 + 2 * S['end_segments']):.3f}, the drawn subTHA's charge-sharing gain")
     for end, node in (("top", tap(TAP_HIGH)), ("bot", tap(TAP_LOW))):
         for k in range(S["end_segments"]):
             a = f"end_{end}" if k == 0 else f"end_{end}_{k}"

@@ -23,9 +23,19 @@ quarter periods (the time-shifted subTHA of "Compact low-power 7-bit 2.6 GS/s
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, sized from
 gm/ID tables (`python3 -m fletsub.devices`, then `python3 -m fletsub.sizing`).
-The phase generator is synthesized by Yosys onto sky130_fd_sc_hd and simulated
-with the kit's transistor netlists of those cells; the merge runs from the same
-RTL in Icarus through ngspice's d_cosim.
+The subTHA and the fine comparator are drawn by short gdstk scripts in
+`layout/` and every channel run simulates them from their extracted netlists
+(capacitance only). The phase generator is synthesized by Yosys onto
+sky130_fd_sc_hd and simulated with the kit's transistor netlists of those
+cells; the merge runs from the same RTL in Icarus through ngspice's d_cosim.
+
+| Drawn cell | Area | Checks |
+|---|---|---|
+| subtha | 6,234 um2 | DRC clean, LVS match, subtha_settling on the extracted cell (`signoff/subtha.toml`) |
+| comp_fine | 1,832 um2 (24.25 x 75.5 um, pitch 24 um) | DRC clean, LVS match, fine_decision on the extracted cell (`signoff/comp_fine.toml`) |
+| fine_pair | two comp_fine abutted | DRC clean with the kit's KLayout deck; not run through Magic DRC or LVS |
+
+![subTHA layout](doc/subtha_layout.png)
 
 ## Results
 
@@ -80,7 +90,7 @@ gain 0.945 after a full-scale step with 0.16 mV of offset; fletsub_core has
 | VREFT, VREFB | in | ladder ends at the input's level, 0.5656 V and 0.0344 V |
 | VCM | in | 0.30 V, the subTHA's clamp and hold level |
 | CK2X | in | clock at twice the sample rate, 50% duty |
-| SYNC | in | high for one CK2X period from q0 of a sample; sampled on the falling CK2X edge at q1, so it may arrive up to T/4 early or late |
+| SYNC | in | high for one CK2X period from q0 of a sample; sampled on the falling CK2X edge at q1, so it may arrive up to 2.8 ns early or late at 80 MS/s |
 | RST_N | in | reset of the logic, active low |
 | SPEED | in | static: 1 selects 80 MS/s, 0 selects 20 MS/s with every bias current divided by four |
 | D[6:0] | out | output code, straight binary, registered on the rising CK2X edge at q0, two periods after its sample |
@@ -88,31 +98,36 @@ gain 0.945 after a full-scale step with 0.16 mV of offset; fletsub_core has
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim and Icarus's `ivlng` module,
-Yosys with `read_slang`, Icarus Verilog, Python 3 with NumPy and pytest, the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the
-benches against the limits in `signoff/fletsub.limits.toml`. Only a run whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
-the pending list.
+The project needs ngspice 45 with d_cosim and Icarus's `ivlng` module, Yosys
+with `read_slang`, Icarus Verilog, Python 3 with NumPy, gdstk and pytest, the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
+the benches, the layouts and the limits in `signoff/fletsub.limits.toml`. Only
+a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every
+failure is on the pending list, `signoff/pending`.
 
 ```
-make signoff    # builds the logic netlists and runs signoff run signoff/fletsub.toml
+make signoff    # builds the logic netlists and layouts, then signoff run on comp_fine, subtha and fletsub
 make test       # installs the Python requirements and runs the pytest cases
 ```
 
 `.ci/run` does both on a clean clone and prints `signoff/pending`. One
-whole-channel bench runs for a sample: `signoff sim signoff/fletsub.toml convert
---corner tt`. `make tables sizing` rebuilds the device tables and prints every
-block's sizes.
+whole-channel bench runs for a sample with `signoff sim signoff/fletsub.toml
+convert --corner tt`. `make tables sizing` rebuilds the device tables and
+prints every block's sizes. Three targets run outside CI: `make crossed` (each
+block's shortest bench at the corner crossings), `make convert-mismatch`
+(convert at tt over eight mismatch seeds) and `make power-split` (the power
+table below).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: the six leaf blocks (refladder with its leg generator), the two banks and `fletsub_core` |
+| layout/ | the gdstk scripts of subtha, comp_fine and fine_pair, and their pictures |
 | rtl/ | the phase generator and the merge in SystemVerilog |
-| benches/ | ngspice decks, the generated whole-channel decks, and the phase generator's SYNC test |
+| benches/ | ngspice decks, the generated whole-channel decks, and the logic testbenches in Icarus |
 | fletsub/ | device tables, sizing, bench and netlist generators, and the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, their inputs in tests/cases, the planted fault in tests/faults |
-| doc/ | the design review and one note for each design failure met |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| flow/ | configurations for runs outside CI: crossed corners, mismatch, the power table |
+| tests/ | pytest cases, their inputs in tests/cases, the planted faults in tests/faults |
+| doc/ | the plan, the design reviews, bench run times and one note for each design failure met |

@@ -41,7 +41,25 @@ window, about 2 ns before the fine strobe; with ideal ends this alone left
 not have, decoupling on the coarse taps slows the jump, and the
 capacitively-helped source leaves a slow tail while its gate recovers.
 
+With comp_fine and the subTHA drawn and simulated extracted, and two end
+segments at each end of the ladder (`signoff sim signoff/fletsub.toml
+refsettle --corner ss`, 2026-12-21 11:25 UTC, copies of the working tree):
+
+| Variant | Worst (mV) |
+|---|---|
+| end followers of 24 and 16 fingers | 4.56 |
+| end followers of 20 and 12 fingers | 3.80 |
+| the same with seven strips a segment instead of six (235 uA) | 4.02 |
+
+The lower ladder impedance did not help, and with it leg_match failed at ss
+(29.5 uA against 5 uA), since the legs are sized for the 200 uA ladder. The
+smaller end followers settle the window better here, so the followers
+went to 20 and 12 fingers, which also saves 200 uA in fast mode. The
+extracted comparators' wiring adds load to every fine line, which is part of
+the rise from 3.88 mV.
+
 ## State
 
-The row stays pending with 3.88 mV at ss. The fine-threshold error that it
-causes is what convert and ramp80 see at ss; those rows judge the channel.
+The row stays pending with its figure at ss from the last run. The
+fine-threshold error that it causes is what convert and ramp80 see at ss;
+those rows judge the channel.

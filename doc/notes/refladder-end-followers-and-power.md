@@ -17,3 +17,11 @@ the settling starts late.
 Fix: none within this budget. The followers were put back to 24 and 16
 fingers, and the low-power power row stays open. A lower-impedance end driver
 is the way out, and it is an architecture change.
+
+## Later cut
+
+With the reference kicks moved off the coarse strobe, refsettle on the real
+banks at ss gave 4.56 mV with 24 and 16 fingers and 3.80 mV with 20 and 12
+(doc/notes/reference-settling.md), so the end followers are now 20 and 12
+fingers. This saves 200 uA in fast mode and 50 uA in low-power mode
+(0.36 mW and 0.09 mW at tt).
