@@ -245,8 +245,10 @@ for the review itself. The status column says what was run since.
      - Held. Alternating full-scale levels are what convert applies, and
        convert misses at most corners. A clamp between the gates twice and
        three times as wide (shorter tau) did not lower convert's error at
-       ss, so most of that error is not this memory (see
-       doc/notes/convert-alternating-levels.md). Open.
+       ss, and part of convert's error changes with the decks' truncation
+       tolerance, so the memory's share is not known yet (see
+       doc/notes/convert-alternating-levels.md). No memory row was added.
+       Open.
      - convert; subtha_step's offset after a full-scale sample
    * - P2
      - Coarse thresholds can only sit on whole taps, so four of them are

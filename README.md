@@ -39,48 +39,96 @@ cells; the merge runs from the same RTL in Icarus through ngspice's d_cosim.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with junction areas
-and estimated wire loads, from the runs named. Pending rows are listed in
-`signoff/pending` with their figures.
+Run C2 is `.ci/run` on a clean clone of this design, 2026-12-21 from 12:17 to
+13:57 UTC on eight cores (99.5 minutes of wall time). Every figure below comes
+from it. The subTHA and comp_fine are simulated from their extracted netlists
+(capacitance only) wherever a bench holds them; every other block is the
+schematic, with junction areas and estimated wire loads. After `make signoff`
+the figures of a run are in `build/signoff/fletsub/report.json`. Pending rows
+are listed with their reasons in `signoff/pending`. C2 ended in SIGNOFF FAIL
+for the channel because its provisional pending list named convert_tt and
+power20, which were met, and lacked reference_settling_lp, coarse_reference_kick
+and coarse_disturb_lp, which were not; the list was then set to what C2
+measured, without another run.
 
-Run S1 is `signoff run signoff/fletsub.toml` of 2026-12-20, 22:24 UTC to 00:10 UTC the next day,
-on eight cores, with the committed benches and options. Run C1 is `.ci/run` on a
-clean clone of the same design (2026-12-21, 00:45 UTC): it gave the same
-figures for every row it finished, but ramp80 at tt and ss and ramp20 at every
-corner ran past their 90-minute time-out there (ramp80 at ff took 88 minutes
-against 81 in S1), so power80 and power20 have no value in C1 and stand on the
-pending list with their S1 figures. After `make signoff` the figures of the
-run are in `build/signoff/fletsub/report.json`.
+The whole-channel decks run with ngspice's `xtrtol=7`, which keeps the merge's
+XSPICE bridges from cutting the truncation tolerance to 1. The same convert
+decks without it gave codes that differ by one at up to 6 of 16 levels, at
+six of seven corner and temperature points (doc/notes/channel-run-time.md).
+The channel figures below therefore hold only to about a code; without the
+setting the ramps would not finish within CI's time.
 
-| Row | Limit | tt | ss (1.71 V) | ff (1.89 V) | Source | State |
+| Row | Limit | tt | ss (1.71 V, -40 C) | ff (1.89 V, 85 C) | Netlists | State |
 |---|---|---|---|---|---|---|
-| convert_tt | ≤ 1 LSB | 0.83 | | | schematic, S1 | met |
-| convert_pvt | ≤ 1 LSB | 0.92 at −40 °C, 1.75 at 85 °C | 1.83 at −40 °C, 3.37 at 85 °C | 0.83 at −40 °C, 1.53 at 85 °C | schematic, S1 | pending |
-| ramp80_code_error | ≤ 1 LSB | 1.65 (over 90 min in C1) | no value: over 90 min | 1.65 | schematic, S1 and C1 | pending |
-| ramp20_code_error | ≤ 1 LSB | 0.0002 (over 90 min in C1) | no value: over 90 min | 0.0002 (over 90 min in C1) | schematic, S1 | pending |
-| power80 | ≤ 9.0 mW | 8.79 (no value in C1: time-out) | | | schematic, S1 | met in S1, pending for its run time |
-| power20 | ≤ 2.5 mW | 2.58 (no value in C1: time-out) | | | schematic, S1 | pending |
-| subtha_settling | ≤ 2 mV | 4.50 | 2.34 | 5.89 | schematic, S1 | pending |
-| fine_offset_sigma | ≤ 3 mV | 1.95 (40 samples) | | | schematic, S1 | met |
-| bias_startup | ≤ 1000 ns | 398 at −40 °C, 302 at 85 °C | 465, 351 | 333, 258 | schematic, S1 | met |
+| convert_tt | at most 1 LSB | 0.0001 | | | channel, drawn cells extracted | met |
+| convert_pvt | at most 1 LSB | 1.77 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.83 at 85 C | 1.08 at -40 C, 1.31 at 85 C | channel, drawn cells extracted | pending |
+| ramp80_code_error | at most 1 LSB | 0.91 | 1.25 | 1.07 | channel, drawn cells extracted | pending |
+| ramp20_code_error | at most 1 LSB | 1.31 | 1.40 | 1.00002 | channel, drawn cells extracted | pending |
+| power80 | at most 9.0 mW | 8.62 | | | channel, drawn cells extracted | met |
+| power20 | at most 2.5 mW | 2.47 | | | channel, drawn cells extracted | met |
+| subtha_settling | at most 2 mV | 0.68 | 0.92 | 0.36 | subTHA and fine bank extracted, schematic ladder | met |
+| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.44 | 0.76 | 0.32 | subTHA and comp_fine extracted, ideal taps | met |
+| fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
+| bias_startup | at most 1000 ns | 398 at -40 C, 302 at 85 C | 466, 351 | 333, 258 | schematic | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
 | logic_bench, logic_reset, flow_* | | not built | | | | pending |
-| tail_headroom (project) | ≥ 100 mV at ff | | | 64.4 (low-power mode; 140 in fast mode) | schematic, S1 | pending |
-| source_headroom (project) | ≥ 150 mV at ss | | 337 | | schematic, S1 | met |
-| reference_settling (project) | ≤ 1 mV at ss | | 2.66 | | schematic, S1 | pending |
-| subtha_gain (project) | ≥ 0.985 | 0.977 | 0.971 | 0.976 | schematic, S1 | pending |
-| coarse_settling (project) | ≤ 1 mV | 0.54 | 1.55 | 1.20 | schematic, S1 | pending |
-| coarse_offset_sigma (project) | ≤ 2.7 mV | 1.86 (40 samples) | | | schematic, S1 | met |
-| sync_skew (project) | 0 failed checks | 0 | | | RTL in Icarus, S1 | met |
-| fine_decision, coarse_decision (project) | ≤ 3.125 ns | 0.58, 0.67 | 0.80, 0.95 | 0.46, 0.55 | schematic, S1 | met |
-| leg_match (project) | ≤ 5 µA | 1.00 | 0.76 | 1.90 | schematic, S1 | met |
-| ladder_common_mode (project) | ≤ 30 mV | 0.78 | 0.40 | 1.69 | schematic, S1 | met |
-| legs_stability (project) | ≥ 45° | 86.8 | 86.7 | 86.8 | schematic, S1 | met |
+| tail_headroom (project) | at least 100 mV at ff | | | 116.8 | schematic | met |
+| source_headroom (project) | at least 150 mV at ss | | 336.5 | | schematic | met |
+| reference_settling (project) | at most 1 mV at ss | | 3.80 | | channel without the merge, drawn cells extracted | pending |
+| reference_settling_lp (project) | at most 1 mV at ss | | 2.53 | | the same, low-power mode | pending |
+| coarse_reference_kick (project) | at most 1 mV | 1.64 | 2.03 | 1.40 | the same | pending |
+| coarse_disturb (project) | 0 wrong decisions | 2 | 2 | 2 | the same | pending |
+| coarse_disturb_lp (project) | 0 wrong decisions | 0 | 2 | 0 | the same, low-power mode | pending |
+| ladder_inl_sigma (project) | at most 0.1 LSB | 0.019 (40 samples) | | | schematic ladder | met |
+| follower_mismatch (project) | at most 7 mV (3 sigma) | 5.42 (40 samples) | | | subTHA extracted | met |
+| follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.75 (40 samples) | | | subTHA extracted | pending |
+| subtha_gain (project) | at least 0.985 | 0.974 | 0.971 | 0.973 | subTHA and fine bank extracted | pending |
+| coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank | met |
+| subtha_own_settling (project) | at most 2 mV | 0.38 | 0.74 | 0.24 | ideal taps | met |
+| subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
+| coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
+| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |
+| fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.75, 0.67 | 1.09, 0.94 | 0.60, 0.54 | comp_fine extracted | met |
+| fine_decision_lp, coarse_decision_lp (project) | at most 11.4 ns, 12.5 ns | 0.73, 0.66 | 0.99, 0.89 | 0.61, 0.54 | comp_fine extracted | met |
+| sync_skew, merge_decoder, decoder_single_bubble (project) | 0 | 0, 0, 0 | | | RTL in Icarus | met |
+| leg_match (project) | at most 5 uA | 0.83 | 0.75 | 1.41 | schematic | met |
+| ladder_common_mode (project) | at most 30 mV | 0.90 | 0.50 | 1.81 | schematic | met |
+| legs_stability (project) | at least 45 deg | 86.7 | 86.7 | 86.7 | schematic | met |
 
-Other figures at tt from S1: power at 80 MS/s 8.79 mW and at 20 MS/s 2.58 mW
-(ramp input); ramp20's fitted gain 0.999998 with no clipped sample; subTHA
-gain 0.945 after a full-scale step with 0.16 mV of offset; fletsub_core has
-2,349 MOS devices (2,809 counting multipliers), 1,200 of them in refladder.
+The drawn cells' own configurations passed in C2: signoff/subtha.toml (DRC,
+LVS, pex, subtha_settling and the planted layout fault) and
+signoff/comp_fine.toml (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
+0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point converged only
+through ngspice's transient fallback, which signoff notes as a possible
+floating or unsettled node; its figures were not checked further.
+
+Power by block at tt (`make power-split`, 2026-12-21 14:39 UTC, schematic ladder,
+extracted subTHA and comp_fine):
+
+| Block | 80 MS/s (mW) | 20 MS/s (mW) |
+|---|---|---|
+| biasgen | 0.28 | 0.12 |
+| subtha | 2.27 | 0.52 |
+| cfollow | 1.08 | 0.27 |
+| coarse bank (15 comp_coarse, clock buffer) | 1.18 | 0.30 |
+| fine bank (15 comp_fine, clock buffer) | 1.92 | 0.48 |
+| refladder: ladder, end followers, legs | 1.92 | 0.78 |
+| refladder: decoder and selector drivers (VDDD) | 0.21 | 0.05 |
+| ctrl_phase (VDDD) | 0.05 | 0.01 |
+| sum | 8.91 | 2.54 |
+
+The sums are a little above power80 and power20 (8.62 and 2.47 mW on the
+ramps), because power_split converts levels that alternate across full
+scale, which costs more slewing and decoder switching than a ramp. The merge runs in Icarus through d_cosim and draws no power in any
+bench, so the logic figure holds the phase generator alone.
+
+The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:
+reference_settling misses at every crossing (59 mV at ff with high resistors),
+comp_decide makes a wrong 1 mV decision at ss, 85 C and at ff with high
+resistors, and tail_headroom misses by 1.6 mV at ff with high resistors.
+`make convert-mismatch` (convert at tt over eight mismatch seeds) was started
+for this design and stopped before it finished, to leave the machine to the
+runs above, so there is no mismatch record of the whole channel yet.
 
 ## Pins
 

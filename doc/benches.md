@@ -1,33 +1,41 @@
 Benches and their CPU time
 ==========================
 
-Each run is one ngspice thread, so its wall time in the sign-off run is its
-CPU time. The times below are from run S1 (`signoff run signoff/fletsub.toml`,
-2026-12-20 22:24 UTC, eight runs side by side on eight cores), at tt unless
-named, measured from each run's command file to its last log line. C1 is
-the CI run of 2026-12-21, 00:45 UTC, on a clean clone of the same design. S1 used KLU
-and a print step of T/25; see
-notes/channel-run-time.md for the settings that were tried after it and not
-kept. The committed benches and options are those of S1.
+Each run is one ngspice thread, so its wall time in a sign-off run is its CPU
+time while no more runs than cores are active. The times below are from run C2
+(`.ci/run` on a clean clone, 2026-12-21, 12:17 to 13:57 UTC, eight cores),
+measured from each run's command file to its last log line. In the first 40
+minutes of C2 one or two runs of other work shared the machine at the lowest
+priority, so the whole-channel times are upper bounds by a few percent. The
+subTHA and comp_fine are simulated from their extracted netlists in every
+bench that holds them.
 
-| Bench | What it runs | CPU a run (S1) |
+| Bench | What it runs | CPU a run |
 |---|---|---|
-| convert | whole channel, 80 MS/s, 16 held levels, reset on the wrong edge and SYNC | 17.6 min at tt (16 to 19 min at the six corner and temperature pairs); 17.5 min at tt in C1 |
-| ramp80 | whole channel, 80 MS/s, 128-sample ramp, with power | 85.6 min at tt, 81 min at ff; over 90 min at ss (stopped). In C1: 88.1 min at ff, over 90 min at tt and ss |
-| ramp20 | whole channel, 20 MS/s low-power mode, the same ramp | 87.6 min at tt, 82 min at ff; over 90 min at ss (stopped). In C1: over 90 min at every corner |
-| subtha_step | subTHA with phase generator, refladder and fine bank, full-scale step | 1.9 min |
-| fine_offset | one comp_fine at tap -3, slow differential ramp | 14 s a sample, 40 samples |
-| coarse_offset | one comp_coarse at its outermost threshold | 11 s a sample, 40 samples |
-| coarse_settle | subTHA and cfollow on one 100-ohm input, real coarse bank | 44 s |
-| startup | biasgen from all-off, both speed modes | 2 s |
-| headroom | operating points at taps -4 and 132, both modes | 54 s at ff, 89 s at ss |
-| refsettle | refladder with the fine bank's reference load, sub-range 0 to 15 and back | 48 s at ss |
-| comp_decide | both comparators, 1 mV after 250 mV of the other sign | 3 s |
-| ladder_legs | ladder legs and end followers, both modes | 13 s |
-| legs_loop | leg amplifiers' loops, AC | 1 s |
-| sync_skew | phase generator RTL in Icarus | under 1 s |
+| convert | whole channel, 80 MS/s, 16 held levels, reset on the wrong edge and SYNC | 12.8 min at tt; 12.3 to 18.5 min at the six corner and temperature pairs (slowest ff, -40 C) |
+| ramp80 | whole channel, 80 MS/s, 128-sample ramp, with power | 63.1 min at tt, 70.2 at ss, 64.7 at ff |
+| ramp20 | whole channel, 20 MS/s low-power mode, the same ramp | 69.2 min at tt, 77.6 at ss, 69.8 at ff |
+| refsettle, refsettle_lp | channel without the merge, sub-range 0 to 15 and back | 5.0 and 4.9 min at ss |
+| coarse_kick | channel without the merge, sub-range held at 1 | 3.4, 3.9 and 3.2 min |
+| coarse_disturb, coarse_disturb_lp | channel without the merge, decisions 4.75 mV from the outermost thresholds | 6.0 to 8.3 min |
+| subtha_step, subtha_step_lp | subTHA with phase generator, refladder and fine bank | 2.6 to 2.8 min; 1.4 to 1.8 min |
+| subtha_step_ideal | subTHA and fine bank, ideal taps | 63 to 90 s |
+| coarse_settle, coarse_settle_lp | subTHA and cfollow on one 100-ohm input, real coarse bank | 68 to 79 s |
+| ladder_inl | ladder and selector at DC, 40 mismatch samples | 45 to 214 s a sample, 79 min in all |
+| fine_offset, fine_offset_lp | one comp_fine at tap -3, slow ramp, 40 samples each | 12 to 26 s and 36 to 56 s a sample |
+| coarse_offset, coarse_offset_lp | one comp_coarse at its outermost threshold, 40 samples each | 11 to 21 s and 28 to 50 s a sample |
+| follower_offset, follower_offset_lp | the four signal followers at zero input, 40 samples each | 2 to 5 s a sample |
+| headroom | operating points at taps -4 and 132, both modes | 72 s at ff, 114 s at ss |
+| comp_decide, comp_decide_lp, fine_decide | 1 mV after 250 mV of the other sign | 2 to 9 s |
+| startup, ladder_legs, legs_loop | start-up, leg match, leg loops | 1 to 11 s |
+| sync_skew, merge_decoder | logic in Icarus | under 1 s |
 
-In the 80 MS/s channel a simulated nanosecond costs about 3 s: a 60 ns piece of
-convert took 1,119 accepted and 333 rejected time points, 5.2 Newton iterations
-a point, over 14,132 equations. Most of the time is device evaluation of about
-2,800 BSIM4 instances, half of them the selector's transmission gates.
+The whole-channel benches miss their targets: ramp80 and ramp20 take 63 to 78
+CPU-minutes at their corners against 45 (30 aimed for), and convert up to 18.5
+against 12. Before comp_fine was drawn the same decks took about 30 to 41 and
+6 to 8 CPU-minutes with the schematic comparator; the fifteen extracted
+comparators add 585 devices and about 4,000 wiring capacitors and double the
+transient time. CI took 99.5 minutes of wall time in C2 against the 75
+aimed for (hard limit 120). The six ramps and seven converts took 515
+CPU-minutes, the 280 mismatch samples 161 and the other benches about 60, and
+the ramps set the critical path.

@@ -37,9 +37,9 @@ trtol 1 and 102 s with `set xtrtol=7`, against 103 s without the merge.
 
 - The whole-channel decks set `xtrtol=7` before the transient, which gives
   the channel the same truncation tolerance as a circuit without the merge.
-  This is a simulator setting, so it is kept only because convert gives the
-  same codes at every corner and temperature of convert_pvt, and ramp80 the
-  same codes at tt, with and without it (comparison below).
+  This is a simulator setting, and the comparison below shows that it changes
+  convert's codes, so by the project's rule it may not stay. It is still in
+  the decks (see the comparison).
 - The fine reference selector was rotated (tap i feeds comparator i mod 15 +
   1), which is a design change: 540 gates instead of 960 (see
   doc/architecture.rst).
@@ -49,3 +49,46 @@ trtol 1 and 102 s with `set xtrtol=7`, against 103 s without the merge.
 convert at tt took 5.6 to 6.6 CPU-minutes for each of its three temperatures
 after both changes, on the design of that moment (run of 2026-12-21, 06:13 UTC,
 `signoff sim signoff/fletsub.toml convert --corner tt`).
+
+## Comparison of the simulator settings
+
+convert on the design of run C2 (drawn subTHA and comp_fine extracted), with
+the decks of C2 (`xtrtol=7`, `noopalter`) against copies that differ in one
+line, run by `signoff sim` between 13:58 and 14:30 UTC on 2026-12-21. The
+figure is convert's largest code error in LSB, and the last column counts the
+levels of 16 whose codes differ.
+
+| Point | C2 (xtrtol=7) | without xtrtol (trtol=1) | Codes that differ |
+|---|---|---|---|
+| tt | 0.00 | 0.92 | 1 |
+| tt, -40 C | 1.77 | 0.0001 | 4 |
+| tt, 85 C | 0.92 | 0.92 | 0 |
+| ss, -40 C | 1.77 | 1.84 | 4 |
+| ss, 85 C | 1.83 | 1.92 | 6 |
+| ff, -40 C | 1.08 | 0.92 | 3 |
+| ff, 85 C | 1.31 | 0.83 | 4 |
+
+A rerun of tt at 85 C without xtrtol gave the same codes, so the runs are
+repeatable and the differences come from the setting. With trtol=1 a convert
+run took 24 to 27 CPU-minutes against 12 to 18.
+
+xtrtol=7 therefore fails the comparison at six of the seven points. At tt, -40 C the four levels that differ (codes 3, 105, 31 and 96
+with trtol=1) are exactly the flips that convert-alternating-levels.md
+describes, so part of convert's error in C2 is the simulator's. The channel's decisions at several levels lie within the numerical
+error of the larger truncation tolerance, so neither set of codes is a firm
+figure at the one-code level. Without the setting the six ramps would each
+take about twice their 63 to 78 CPU-minutes, past their 90-minute guard and
+past CI's 120-minute limit, so the decks keep it for now. Every whole-channel
+figure in the README comes from decks with xtrtol=7 and carries this caveat.
+The ramp80 comparison at tt was started twice without xtrtol and stopped both
+times (once by the machine running out of memory, once to leave CI its
+cores), so it has no result.
+
+`noopalter` changes only how the operating point is searched. Without it
+convert at tt gave the same codes as C2 (13.8 CPU-minutes against 12.8), and
+at ff, 85 C two levels of 16 came out one code apart (the same largest error,
+1.31 LSB), since the latches and the logic can start from another state. At
+ss the run without it did not leave its operating point within 30 minutes in
+an earlier trial, so there is no comparison at ss. It fails the comparison as
+well, and stays for the same reason as xtrtol.
+

@@ -48,8 +48,21 @@ These hand runs lacked the `.spiceinit` that `signoff sim` writes
 (`ngbehavior=hsa` among others), so they do not compare exactly with the
 first row.
 
+## With comp_fine drawn
+
+Run C2 (drawn subTHA and comp_fine, both extracted, two end segments, end
+followers of 20 and 12 fingers) gave 0.0001 LSB at tt, 1.77 at tt -40 C,
+0.92 at tt 85 C, 1.77 at ss -40 C, 1.83 at ss 85 C, 1.08 at ff -40 C and
+1.31 at ff 85 C. convert_tt is met, convert_pvt is not.
+
+The same decks without `xtrtol=7` (ngspice's trtol back at 1) gave different
+codes at six of seven points, and at tt -40 C every level right
+(doc/notes/channel-run-time.md). Several of C2's flips are therefore within
+the numerical error of the decks, not only of the circuit.
+
 ## State
 
-convert_tt and convert_pvt stay pending. The fix has to shorten the fine
-references' recovery after a sub-range jump (reference_settling) before
-convert can be judged on the subTHA's memory.
+convert_pvt stays pending. Two things have to come first: decks whose codes
+do not depend on the truncation tolerance, and a shorter recovery of the fine
+references after a sub-range jump (reference_settling). Only then can convert
+be judged on the subTHA's memory.

@@ -1,0 +1,52 @@
+# Crossed corners
+
+Each block's shortest bench was run once at the corner crossings that the
+locked set leaves out (`make crossed`, flow/crossed.toml; `signoff sim` on the
+design of run C2, 2026-12-21, 13:58 to 14:37 UTC, drawn subTHA and comp_fine
+extracted). The locked corners stay as they are.
+
+| Crossing | Process | VDDA | Temperature | res and cap |
+|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| ff_low_hot | ff | 1.71 V | 85 C | low |
+| ss_rc_low | ss | 1.71 V | -40 C | low |
+| ff_rc_high | ff | 1.89 V | 85 C | high |
+
+| Row | Limit | ss_hot | ff_cold | ff_low_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| bias_startup (-40 C, 85 C) | at most 1000 ns | 465, 351 | 333, 258 | 359, 277 | 357, 274 | 443, 334 |
+| tail_headroom | at least 100 mV | 196.0 | 176.9 | 113.3 | 278.7 | **98.4** |
+| source_headroom | at least 150 mV | 484.9 | 649.9 | 606.7 | 304.9 | 832.7 |
+| reference_settling | at most 1 mV | **3.50** | **5.32** | **2.36** | **3.14** | **59.1** |
+| coarse_disturb | 0 wrong | **2** | 0 | **2** | 0 | **2** |
+| coarse_settling | at most 1 mV | 0.72 | 0.42 | **1.23** | 0.55 | 0.74 |
+| subtha_own_settling | at most 2 mV | 1.38 | 0.11 | 1.10 | 0.39 | 1.92 |
+| fine_decision, coarse_decision | at most 2.1 ns, 3.125 ns | **wrong decision** | 0.54, 0.48 | 0.70, 0.65 | 0.94, 0.85 | **wrong decision** |
+| leg_match | at most 5 uA | 0.74 | 0.93 | 1.51 | 1.16 | 1.02 |
+| ladder_common_mode | at most 30 mV | 0.79 | 0.96 | 1.96 | 0.74 | 1.31 |
+| legs_stability | at least 45 deg | 87.1 | 86.7 | 86.9 | 87.3 | 86.1 |
+
+Figures in bold miss their limit.
+
+## What fails
+
+- reference_settling misses at every crossing, as it does at ss. At
+  ff_rc_high it leaves 59 mV, twenty times the locked corners' worst. This
+  case was not looked into.
+- comp_decide gives a wrong 1 mV decision after a 250 mV sample of the other
+  sign at ss_hot and ff_rc_high, where the preamplifier's resistor loads are
+  high. The recovery margin at ss was already small
+  (doc/notes/comparator_recovery.md), and high resistors lengthen it.
+- tail_headroom misses by 1.6 mV at ff_rc_high, coarse_settling by 0.23 mV
+  at ff_low_hot, and coarse_disturb fails where it fails at the locked
+  corners.
+
+None of these was mended here, and no crossed case was added as a row. They
+are listed for the work that closes the corners.
+
+## Run time
+
+Each bench took the same time as at the locked corners within about 30%
+(refsettle 3.0 to 5.6 min, coarse_disturb 5.3 to 7.9 min, the rest under
+2.2 min).
