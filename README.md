@@ -37,6 +37,8 @@ cells; the merge runs from the same RTL in Icarus through ngspice's d_cosim.
 
 ![subTHA layout](doc/subtha_layout.png)
 
+![comp_fine layout](doc/comp_fine_layout.png)
+
 ## Results
 
 Run C2 is `.ci/run` on a clean clone of this design, 2026-12-21 from 12:17 to
