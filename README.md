@@ -128,9 +128,17 @@ The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:
 reference_settling misses at every crossing (59 mV at ff with high resistors),
 comp_decide makes a wrong 1 mV decision at ss, 85 C and at ff with high
 resistors, and tail_headroom misses by 1.6 mV at ff with high resistors.
-`make convert-mismatch` (convert at tt over eight mismatch seeds) was started
-for this design and stopped before it finished, to leave the machine to the
-runs above, so there is no mismatch record of the whole channel yet.
+`make convert-mismatch` (convert at tt over eight fixed mismatch seeds,
+`signoff sim flow/mismatch.toml convert --corner tt --samples 8` on a clean
+clone of this design, 2026-12-21 14:47 to 15:17 UTC, 13 to 17 CPU-minutes a
+run) misses in every sample. The nominal runs beside it gave the same figures
+as C2 (0.0001 LSB at tt).
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| largest code error (LSB) | 2.31 | 2.23 | 1.17 | 1.75 | 1.09 | 2.37 | 1.92 | 1.16 |
+| fitted gain | 1.0165 | 1.0083 | 0.9835 | 0.9752 | 0.9835 | 0.9669 | 0.9669 | 1.0083 |
+| clipped samples | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Pins
 
