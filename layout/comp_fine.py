@@ -151,33 +151,22 @@ def input_row(top, y, tail, outer_bar, drains):
 
 def draw_inputs(top):
     # row a on tail a: VIP outer, VRP inner; row b on tail b: VIN outer, VRN inner
-    row, nets, bar, inner = input_row(top, ROW_A, "ta", 1, ("cn", "cp"))
-    tracks = {"ta": TA_ROW, "cn": CN_A, "cp": CP_A}
-    for xc, net in zip(row.strips, nets):
-        via1_on(top, xc, tracks[net])
-    top.rect("m2", row.strips[0] - 0.13, TA_ROW - 0.16, row.strips[-1] + 0.13, TA_ROW + 0.16)
-    for y in (CN_A, CP_A):
-        top.rect("m2", X_CN - 0.185, y - 0.16, -X_CN + 0.185, y + 0.16)
-    top.rect("m1", -HALF, bar[0], HALF, bar[1])
-    cuts(top, "mcon", row.gates[1], bar[0] + 0.08, row.gates[8] + INPUT_L, bar[1] - 0.08)
-    stack(top, X_VRP, (inner[0] + inner[1]) / 2, "li", "m3")
-    vwire(top, "m3", X_VRP, VSS_LOW + 0.3, (inner[0] + inner[1]) / 2, 0.3)
-    top.label("m1", "VIP", -HALF + 1.0, (bar[0] + bar[1]) / 2)
-    top.label("m3", "VRP", X_VRP, VSS_LOW + 0.5)
-
-    row, nets, bar, inner = input_row(top, ROW_B, "tb", -1, ("cp", "cn"))
-    tracks = {"tb": TB_ROW, "cn": CN_B, "cp": CP_B}
-    for xc, net in zip(row.strips, nets):
-        via1_on(top, xc, tracks[net])
-    top.rect("m2", row.strips[0] - 0.13, TB_ROW - 0.16, row.strips[-1] + 0.13, TB_ROW + 0.16)
-    for y in (CN_B, CP_B):
-        top.rect("m2", X_CN - 0.185, y - 0.16, -X_CN + 0.185, y + 0.16)
-    top.rect("m1", -HALF, bar[0], HALF, bar[1])
-    cuts(top, "mcon", row.gates[1], bar[0] + 0.08, row.gates[8] + INPUT_L, bar[1] - 0.08)
-    stack(top, X_VRN, (inner[0] + inner[1]) / 2, "li", "m3")
-    vwire(top, "m3", X_VRN, VSS_LOW + 0.3, (inner[0] + inner[1]) / 2, 0.3)
-    top.label("m1", "VIN", -HALF + 1.0, (bar[0] + bar[1]) / 2)
-    top.label("m3", "VRN", X_VRN, VSS_LOW + 0.5)
+    rows = ((ROW_A, "ta", 1, ("cn", "cp"), TA_ROW, CN_A, CP_A, X_VRP, "VIP", "VRP"),
+            (ROW_B, "tb", -1, ("cp", "cn"), TB_ROW, CN_B, CP_B, X_VRN, "VIN", "VRN"))
+    for y, tail, side, drains, tail_y, cn_y, cp_y, x_ref, signal, ref in rows:
+        row, nets, bar, inner = input_row(top, y, tail, side, drains)
+        tracks = {tail: tail_y, "cn": cn_y, "cp": cp_y}
+        for xc, net in zip(row.strips, nets):
+            via1_on(top, xc, tracks[net])
+        top.rect("m2", row.strips[0] - 0.13, tail_y - 0.16, row.strips[-1] + 0.13, tail_y + 0.16)
+        for track in (cn_y, cp_y):
+            top.rect("m2", X_CN - 0.185, track - 0.16, -X_CN + 0.185, track + 0.16)
+        top.rect("m1", -HALF, bar[0], HALF, bar[1])
+        cuts(top, "mcon", row.gates[1], bar[0] + 0.08, row.gates[8] + INPUT_L, bar[1] - 0.08)
+        stack(top, x_ref, (inner[0] + inner[1]) / 2, "li", "m3")
+        vwire(top, "m3", x_ref, VSS_LOW + 0.3, (inner[0] + inner[1]) / 2, 0.3)
+        top.label("m1", signal, -HALF + 1.0, (bar[0] + bar[1]) / 2)
+        top.label("m3", ref, x_ref, VSS_LOW + 0.5)
 
     # tails up to the rows, both sides alike
     for m in (1, -1):

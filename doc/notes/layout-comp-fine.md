@@ -1,6 +1,6 @@
 # Fine comparator layout
 
-The fine comparator is drawn by layout/comp_fine.py, a gdstk script that imports the layer map, cut rules and MOS primitive of layout/draw.py. `python3 layout/comp_fine.py build/layout` writes build/layout/comp_fine.gds and build/layout/fine_pair.gds, the latter two comparators side by side as they sit in the fine bank. signoff/comp_fine.toml checks comp_fine alone, and doc/comp_fine_layout.png and doc/fine_pair_layout.png show both cells (`klayout -zz -r layout/picture_comp.py -rd gds=build/layout/comp_fine.gds -rd png=doc/comp_fine_layout.png`).
+The fine comparator is drawn by layout/comp_fine.py, a gdstk script that imports the layer map, cut rules and MOS primitive of layout/draw.py. `python3 layout/comp_fine.py build/layout` writes build/layout/comp_fine.gds and build/layout/fine_pair.gds, the latter two comparators side by side as they sit in the fine bank. signoff/comp_fine.toml checks comp_fine alone, and doc/comp_fine_layout.png and doc/fine_pair_layout.png show both cells (`klayout -zz -r layout/picture.py -rd gds=build/layout/comp_fine.gds -rd png=doc/comp_fine_layout.png`).
 
 ## Floorplan
 
