@@ -92,3 +92,47 @@ ss the run without it did not leave its operating point within 30 minutes in
 an earlier trial, so there is no comparison at ss. It fails the comparison as
 well, and stays for the same reason as xtrtol.
 
+
+## Extracted fingers merged (rejected)
+
+Magic writes each drawn finger as a device: the extracted subTHA has 348 MOS
+where its schematic has 62 (the followers' current sources alone are 200), and
+each extracted comp_fine 78 where its schematic has 45. The whole channel has
+3,242 MOS, and device load is 75% of the transient. The first 150 ns of
+convert at tt (`rusage all`, decks of C2 run by hand, four runs side by side,
+2026-12-21 17:00 UTC) took:
+
+| comp_fine and subTHA | Transient analysis (s) | Accepted / rejected points |
+|---|---|---|
+| both extracted, as in C2 | 350 | 1,715 / 400 |
+| comp_fine extracted without its capacitors | 329 | 1,708 / 391 |
+| comp_fine from its schematic with the extracted capacitors | 295 | 1,718 / 405 |
+| comp_fine from its schematic | 290 | 1,714 / 404 |
+| both extracted, parallel fingers merged into one device each | 295 | 1,754 / 398 |
+
+So the extracted comparators cost about 20% of a run, nearly all of it in
+their split fingers, and not the doubling that the earlier note read from
+runs in which other parts had also changed. A script that merged each set of
+parallel fingers into one device with the summed width, areas and perimeters
+(written as the schematic writes a multi-finger device, with every extracted
+capacitor kept) saved 16% of the transient. It was tried as the channel's own
+extracted netlist (`extracted = ...`) and dropped: with it convert at tt gave
+code 106 for the level at code 105 and a largest error of 1.00007 LSB, so
+convert_tt, met in C2, would have been missed; at tt, 85 C the codes were
+those of C2. fine_decision at ss also moved from 1.09 to 1.20 ns and the
+subTHA's settling error at tt from 0.676 to 0.698 mV, more than the 5% by
+which signoff says other extractions may differ. The script is not in the
+project.
+
+## Benches outside the channel
+
+- ladder_inl: 79 CPU-minutes in C2, nearly all in failed gmin stepping; with
+  100 Gohm from every node and gmin stepping skipped, about 16 CPU-minutes
+  (doc/notes/ladder-inl-operating-point.md).
+- fine_offset_lp and coarse_offset_lp: their largest step was 0.5 ns, a
+  hundredth of the 50 ns period, while the ramp moves 0.1 mV a period; it is
+  now a 25th of the period in all four offset benches (0.5 ns at 80 MS/s,
+  unchanged, and 2 ns at 20 MS/s). Ten samples of fine_offset_lp at tt took
+  140 s against 266 s, and three of the ten offsets moved by 0.1 mV, the
+  bench's resolution (sigma of the ten 2.967 against 2.983 mV; both runs on
+  the merged netlist above, 2026-12-21 18:53 UTC).
