@@ -41,17 +41,18 @@ cells; the merge runs from the same RTL in Icarus through ngspice's d_cosim.
 
 ## Results
 
-Run C2 is `.ci/run` on a clean clone of this design, 2026-12-21 from 12:17 to
-13:57 UTC on eight cores (99.5 minutes of wall time). Every figure below comes
-from it. The subTHA and comp_fine are simulated from their extracted netlists
+Run C3 is `.ci/run` on a clean clone of commit 8601664, 2026-12-21 from
+18:07 to 19:33 UTC on eight cores (85.2 minutes of wall time), and ended in
+SIGNOFF OPEN. Its design is that of run C2 (12:17 to 13:57 UTC, 99.5 minutes),
+and every figure that both runs made is equal, except for the three benches
+changed between them: ladder_inl (operating-point search), fine_offset_lp and
+coarse_offset_lp (largest time step). coarse_offset_lp went back to its C2
+deck after C3 (doc/notes/channel-run-time.md), so its figure below is C2's.
+The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
 the figures of a run are in `build/signoff/fletsub/report.json`. Pending rows
-are listed with their reasons in `signoff/pending`. C2 ended in SIGNOFF FAIL
-for the channel because its provisional pending list named convert_tt and
-power20, which were met, and lacked reference_settling_lp, coarse_reference_kick
-and coarse_disturb_lp, which were not; the list was then set to what C2
-measured, without another run.
+are listed with their reasons in `signoff/pending`.
 
 The whole-channel decks run with ngspice's `xtrtol=7`, which keeps the merge's
 XSPICE bridges from cutting the truncation tolerance to 1. The same convert
@@ -81,7 +82,7 @@ setting the ramps would not finish within CI's time.
 | coarse_reference_kick (project) | at most 1 mV | 1.64 | 2.03 | 1.40 | the same | pending |
 | coarse_disturb (project) | 0 wrong decisions | 2 | 2 | 2 | the same | pending |
 | coarse_disturb_lp (project) | 0 wrong decisions | 0 | 2 | 0 | the same, low-power mode | pending |
-| ladder_inl_sigma (project) | at most 0.1 LSB | 0.019 (40 samples) | | | schematic ladder | met |
+| ladder_inl_sigma (project) | at most 0.1 LSB | 0.017 (40 samples, C3) | | | schematic ladder | met |
 | follower_mismatch (project) | at most 7 mV (3 sigma) | 5.42 (40 samples) | | | subTHA extracted | met |
 | follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.75 (40 samples) | | | subTHA extracted | pending |
 | subtha_gain (project) | at least 0.985 | 0.974 | 0.971 | 0.973 | subTHA and fine bank extracted | pending |
@@ -89,7 +90,7 @@ setting the ramps would not finish within CI's time.
 | subtha_own_settling (project) | at most 2 mV | 0.38 | 0.74 | 0.24 | ideal taps | met |
 | subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
-| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |
+| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples, C3) | | | comp_fine extracted | met |
 | fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.75, 0.67 | 1.09, 0.94 | 0.60, 0.54 | comp_fine extracted | met |
 | fine_decision_lp, coarse_decision_lp (project) | at most 11.4 ns, 12.5 ns | 0.73, 0.66 | 0.99, 0.89 | 0.61, 0.54 | comp_fine extracted | met |
 | sync_skew, merge_decoder, decoder_single_bubble (project) | 0 | 0, 0, 0 | | | RTL in Icarus | met |
@@ -97,12 +98,14 @@ setting the ramps would not finish within CI's time.
 | ladder_common_mode (project) | at most 30 mV | 0.90 | 0.50 | 1.81 | schematic | met |
 | legs_stability (project) | at least 45 deg | 86.7 | 86.7 | 86.7 | schematic | met |
 
-The drawn cells' own configurations passed in C2: signoff/subtha.toml (DRC,
-LVS, pex, subtha_settling and the planted layout fault) and
+The drawn cells' own configurations passed in C2 and C3: signoff/subtha.toml
+(DRC, LVS, pex, subtha_settling and the planted layout fault) and
 signoff/comp_fine.toml (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
-0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point converged only
-through ngspice's transient fallback, which signoff notes as a possible
-floating or unsettled node; its figures were not checked further.
+0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point
+was found by ngspice's transient fallback for 4 of 40 samples in C2, whose
+figures then depended on the path to the point; with 100 Gohm shunts on every
+node it is found directly for 39 samples, and sample 33 still falls back, as
+signoff notes (doc/notes/ladder-inl-operating-point.md).
 
 Power by block at tt (`make power-split`, 2026-12-21 14:39 UTC, schematic ladder,
 extracted subTHA and comp_fine):

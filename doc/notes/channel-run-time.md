@@ -129,10 +129,14 @@ project.
 - ladder_inl: 79 CPU-minutes in C2, nearly all in failed gmin stepping; with
   100 Gohm from every node and gmin stepping skipped, about 16 CPU-minutes
   (doc/notes/ladder-inl-operating-point.md).
-- fine_offset_lp and coarse_offset_lp: their largest step was 0.5 ns, a
-  hundredth of the 50 ns period, while the ramp moves 0.1 mV a period; it is
-  now a 25th of the period in all four offset benches (0.5 ns at 80 MS/s,
-  unchanged, and 2 ns at 20 MS/s). Ten samples of fine_offset_lp at tt took
-  140 s against 266 s, and three of the ten offsets moved by 0.1 mV, the
-  bench's resolution (sigma of the ten 2.967 against 2.983 mV; both runs on
-  the merged netlist above, 2026-12-21 18:53 UTC).
+- fine_offset_lp: its largest step was 0.5 ns, a hundredth of the 50 ns
+  period, while the ramp moves 0.1 mV a period; it is now a 25th of the
+  period in fine_offset and fine_offset_lp (0.5 ns at 80 MS/s, unchanged, and
+  2 ns at 20 MS/s). In run C3 fine_offset_lp took 14.4 CPU-minutes against 34
+  in C2; 8 of its 40 offsets moved by 0.1 mV, the bench's resolution, and its
+  sigma from 1.933 to 1.935 mV.
+- coarse_offset_lp stays at 0.5 ns. With the same change in C3 it took 36.6
+  CPU-minutes against 27, and 36 of its 40 offsets moved, by up to 2 mV. Its
+  sample 5 run alone (2026-12-21 19:35 UTC) gave -1.3 mV in 39 s with 0.5 ns,
+  -1.8 mV in 59 s with 2 ns and -1.3 mV in 320 s with 0.25 ns: the coarse
+  latch in low-power mode needs the short step, and 0.5 ns is converged there.

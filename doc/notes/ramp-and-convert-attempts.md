@@ -1,0 +1,98 @@
+# Attempts on convert_pvt, ramp80_code_error and ramp20_code_error
+
+The three whole-channel rows of the specification that are still missed, with
+every attempt aimed at them so far and what each one gave. Figures are the
+largest code error after the endpoint fit, in LSB; runs as named.
+
+## convert_pvt
+
+Best figures (run C2, drawn subTHA and comp_fine extracted): 0.92 at tt,
+85 C (met), 1.08 at ff, -40 C, 1.31 at ff, 85 C, 1.77 at tt, -40 C and at ss,
+-40 C, 1.83 at ss, 85 C.
+
+1. Ladder span to the subTHA's gain (doc/notes/convert-hot-gain.md,
+   doc/notes/convert-alternating-levels.md). S1 (schematic) gave 1.75 at tt,
+   85 C and 3.37 at ss, 85 C with fitted gains of 0.967 to 0.975. End
+   segments outside taps -4 and 132 shrink the span by g: with one segment a
+   side the drawn subTHA gave 1.67 at both hot points, with two 1.00 and 1.69
+   (schematic comp_fine), and C2 0.92 and 1.83. The hot gain error is gone;
+   one-code flips at single levels are left.
+2. The subTHA's acquisition (doc/notes/convert-alternating-levels.md). The
+   gate clamp twice and three times as wide gave 1.38 and 1.83 at ss against
+   1.84, in hand runs that lacked signoff's `.spiceinit`; not kept.
+3. The fine references' recovery after a jump across the sub-ranges, of the
+   size of the flips (doc/notes/reference-settling.md): end followers of 48 and
+   32, 16 and 12, 24 and 16 and 20 and 12 fingers, capacitive help at the
+   ends, gates twice as wide, decoupling on the coarse taps, a lower-impedance
+   ladder, ideal ends and a later strobe. None brought refsettle under 1 mV at
+   ss (best 1.96 mV one way, with 3.32 mV the other).
+
+What the runs also show: without `xtrtol=7` six of the seven points give
+other codes, and with the extracted fingers merged one more level flips at tt
+(doc/notes/channel-run-time.md). The flips lie within the numerical error of
+the decks, so convert is not yet a firm figure at the one-code level.
+
+## ramp80_code_error
+
+Best figures (C2): 0.91 at tt (met), 1.25 at ss, 1.07 at ff.
+
+1. Coarse taps kicked before the coarse strobe (doc/notes/coarse-taps-kicked.md):
+   S1 gave 1.65 at tt with codes wrong next to coarse thresholds 1, 2 and 15;
+   the subTHA now returns to track after the coarse strobe (1ad3b1e).
+2. Coarse thresholds placed for the subTHA's gain, G = 0.970
+   (doc/notes/coarse-taps-follow-g.md, 4392bd3).
+3. Ladder span shrunk by two end segments for the drawn subTHA's g
+   (eda681e).
+
+The three changes landed before ramp80 was run again, so only their sum is
+measured: 1.65 to 0.91 at tt. No ramp80 run lies between them.
+
+## ramp20_code_error
+
+Best figures: 0.0002 at tt and ff in S1 (schematic; ss did not finish); 1.31
+at tt, 1.40 at ss and 1.00002 at ff in C2. The row got worse with the drawn
+core and the two end segments, and fewer than three changes have been aimed at
+it; it is not claimed out of reach.
+
+## What the codes of C2 say about the ramps
+
+A least-squares line through the ramps' codes (samples at codes 1 to 126,
+computed from samples.txt of C2) gives a channel gain of 0.985, 0.987 and
+0.982 at 80 MS/s (tt, ss, ff) and 1.012, 1.013 and 0.999 at 20 MS/s, with
+residuals of 0.19 to 0.51 LSB rms. The project's endpoint fit draws its line
+through the integer codes of the two end samples, which sit at code centres,
+so it leaves part of a pure gain error in the figure: an ideal quantizer with
+a gain of 0.99 to 1.016 and an offset of a quarter LSB gives 0.69 to 0.89 LSB
+on this fit (fletsub.metrics on synthetic codes, 2026-12-21). So most of the
+ramps' 1 LSB goes to the channel's gain as long as it is more than about
+0.4% from 1.
+
+Why the two modes differ: at tt the ladder's span from tap 0 to tap 128 is
+471.3 mV in fast mode and 470.4 mV in low-power mode (operating point of
+refladder and biasgen, 2026-12-21 18:12 UTC), so the ladder moves by 0.18%
+only. subtha_step gives a held-output gain of 0.9432 in fast mode and 0.9532
+in low-power mode (C2), 1.1% apart, because in low-power mode the follower
+runs at a quarter of the current with half its fingers. Against the span that
+predicts channel gains of 1.001 and 1.013; low-power mode matches (1.012),
+fast mode does not (0.985), so 1.5% of the fast mode's gain is lost in the
+channel and not in the subTHA's step. The fine preamplifier's two pairs
+match at equal common modes: fine_offset, whose inputs ride on the references,
+has a mean offset of -0.17 mV over its 40 samples at -523 mV of reference
+(C2), 0.03% of it. In the channel the held output and the references sit at
+different common modes, which no bench has measured yet. The loss appears at
+80 MS/s and not at 20 MS/s, so a mechanism that scales with the clock, such as
+the comparators' kick charge averaged into the ladder's taps, is the other
+suspect.
+
+The same held levels give other codes in convert than on the ramp. At tt the
+seven convert levels beyond 0.25 V from mid-scale read 3, 13, 22, 31, 105,
+114 and 124 (all right), and the ramp's samples at the same inputs read 4,
+14, 23, 32, 104, 113 and 123, one code nearer mid-scale; inside 0.25 V both
+agree (C2). Each convert level follows one of the other sign, each ramp
+sample its neighbour. So convert's right codes at tt hold a history effect of
+about one code at the ends, of the sign that fine references still settling
+from the far end of the ladder would give (doc/notes/reference-settling.md);
+the ramp is the nearer measure of the static gain.
+
+Matching the channel's gain to within 0.4% in both modes is the
+lever for both ramp rows; nothing has been changed for it yet.
