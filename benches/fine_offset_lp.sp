@@ -51,9 +51,7 @@ vper nper 0 {tper*1e9}
 vspan nspan 0 {span*1e3}
 vtst ntstart 0 {tstart*1e9}
 vtnd ntend 0 {tend*1e9}
-* largest step a 25th of the period: 0.5 ns at 80 MS/s, 2 ns at 20 MS/s, where the
-* ramp moves 0.1 mV a period and the latch rests between its edges
-.tran 20p {tend+3*tper} 0 {tper/25}
+.tran 20p {tend+3*tper} 0 0.5n
 
 .control
 save v(q) v(vdda) v(nper) v(nspan) v(ntstart) v(ntend)

@@ -45,9 +45,10 @@ Run C3 is `.ci/run` on a clean clone of commit 8601664, 2026-12-21 from
 18:07 to 19:33 UTC on eight cores (85.2 minutes of wall time), and ended in
 SIGNOFF OPEN. Its design is that of run C2 (12:17 to 13:57 UTC, 99.5 minutes),
 and every figure that both runs made is equal, except for the three benches
-changed between them: ladder_inl (operating-point search), fine_offset_lp and
-coarse_offset_lp (largest time step). coarse_offset_lp went back to its C2
-deck after C3 (doc/notes/channel-run-time.md), so its figure below is C2's.
+changed between them: ladder_inl (operating-point search), and the offset
+benches' largest time step, which went back to C2's after C3 because the longer
+step was not converged (doc/notes/channel-run-time.md); their figures below are
+C2's.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -90,7 +91,7 @@ setting the ramps would not finish within CI's time.
 | subtha_own_settling (project) | at most 2 mV | 0.38 | 0.74 | 0.24 | ideal taps | met |
 | subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
-| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples, C3) | | | comp_fine extracted | met |
+| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |
 | fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.75, 0.67 | 1.09, 0.94 | 0.60, 0.54 | comp_fine extracted | met |
 | fine_decision_lp, coarse_decision_lp (project) | at most 11.4 ns, 12.5 ns | 0.73, 0.66 | 0.99, 0.89 | 0.61, 0.54 | comp_fine extracted | met |
 | sync_skew, merge_decoder, decoder_single_bubble (project) | 0 | 0, 0, 0 | | | RTL in Icarus | met |

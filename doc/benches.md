@@ -7,7 +7,8 @@ time while no more runs than cores are active. The times below are from run C3
 eight cores, nothing else running), measured from each run's command file to
 its last log line. The subTHA and comp_fine are simulated from their extracted
 netlists in every bench that holds them. C3 has the design of run C2; only
-ladder_inl and the four offset benches changed between them.
+ladder_inl and the offset benches changed between them, and the offset benches
+are back as in C2, so their times are C2's.
 
 | Bench | What it runs | CPU a run |
 |---|---|---|
@@ -21,8 +22,8 @@ ladder_inl and the four offset benches changed between them.
 | subtha_step_ideal | subTHA and fine bank, ideal taps | 80 s |
 | coarse_settle, coarse_settle_lp | subTHA and cfollow on one 100-ohm input, real coarse bank | 60 to 78 s |
 | ladder_inl | ladder and selector at DC, 40 mismatch samples | 15 to 23 s a sample, 12.6 min in all (79 in C2) |
-| fine_offset, fine_offset_lp | one comp_fine at tap -3, slow ramp, 40 samples each | 16 to 25 s and 16 to 29 s a sample, 14.7 and 14.4 min in all (34 min for fine_offset_lp in C2) |
-| coarse_offset, coarse_offset_lp | one comp_coarse at its outermost threshold, 40 samples each | 13 to 19 s a sample, 10.3 min in all; coarse_offset_lp 28 to 50 s a sample in C2 (27 min), with the deck that it has again |
+| fine_offset, fine_offset_lp | one comp_fine at tap -3, slow ramp, 40 samples each | 12 to 26 s and 36 to 56 s a sample in C2 (34 min for fine_offset_lp) |
+| coarse_offset, coarse_offset_lp | one comp_coarse at its outermost threshold, 40 samples each | 11 to 21 s and 28 to 50 s a sample in C2 (27 min for coarse_offset_lp) |
 | follower_offset, follower_offset_lp | the four signal followers at zero input, 40 samples each | 2 to 5 s a sample |
 | headroom | operating points at taps -4 and 132, both modes | 65 s at ff, 99 s at ss |
 | comp_decide, comp_decide_lp | 1 mV after 250 mV of the other sign | 4 to 7 s |
@@ -37,6 +38,6 @@ rise from the 30 to 41 minutes of the ramps before comp_fine was drawn came
 with the other changes of that landing. CI took 85.2 minutes of wall time in
 C3 (99.5 in C2) against the 75 aimed for, under the hard limit of 120. The six
 ramps took 385 CPU-minutes and set the critical path: the slowest, ramp20 at
-ss, ends 71 minutes after the channel's sign-off starts. In C3 coarse_offset_lp
-ran with a 2 ns step and took 36.6 minutes with other offsets; it is back at
-0.5 ns (doc/notes/channel-run-time.md), which takes about 9 minutes less.
+ss, ends 71 minutes after the channel's sign-off starts. The offset benches ran
+with a longer step in C3 and are back at 0.5 ns (doc/notes/channel-run-time.md),
+which adds about 11 CPU-minutes to C3's total.

@@ -129,14 +129,13 @@ project.
 - ladder_inl: 79 CPU-minutes in C2, nearly all in failed gmin stepping; with
   100 Gohm from every node and gmin stepping skipped, about 16 CPU-minutes
   (doc/notes/ladder-inl-operating-point.md).
-- fine_offset_lp: its largest step was 0.5 ns, a hundredth of the 50 ns
-  period, while the ramp moves 0.1 mV a period; it is now a 25th of the
-  period in fine_offset and fine_offset_lp (0.5 ns at 80 MS/s, unchanged, and
-  2 ns at 20 MS/s). In run C3 fine_offset_lp took 14.4 CPU-minutes against 34
-  in C2; 8 of its 40 offsets moved by 0.1 mV, the bench's resolution, and its
-  sigma from 1.933 to 1.935 mV.
-- coarse_offset_lp stays at 0.5 ns. With the same change in C3 it took 36.6
-  CPU-minutes against 27, and 36 of its 40 offsets moved, by up to 2 mV. Its
-  sample 5 run alone (2026-12-21 19:35 UTC) gave -1.3 mV in 39 s with 0.5 ns,
-  -1.8 mV in 59 s with 2 ns and -1.3 mV in 320 s with 0.25 ns: the coarse
-  latch in low-power mode needs the short step, and 0.5 ns is converged there.
+- The offset benches keep their 0.5 ns step. Run C3 had a step of a 25th of
+  the period in all four (2 ns at 20 MS/s): fine_offset_lp took 14.4
+  CPU-minutes against 34 in C2, but 8 of its 40 offsets moved by 0.1 mV (the
+  bench's resolution), and coarse_offset_lp took 36.6 CPU-minutes against 27,
+  with 36 of its 40 offsets moved by up to 2 mV. Single samples run alone
+  (2026-12-21 19:35 to 19:55 UTC) settle it: coarse_offset_lp sample 5 gave
+  -1.3 mV with 0.5 ns (39 s), -1.8 mV with 2 ns (59 s) and -1.3 mV with
+  0.25 ns (320 s); fine_offset_lp sample 2 gave 1.0 mV with 0.5 ns and with
+  0.25 ns, and 1.1 mV with 2 ns. The 0.5 ns step is converged and 2 ns is
+  not, so the decks are back as in C2.
