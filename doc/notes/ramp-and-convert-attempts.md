@@ -94,5 +94,32 @@ about one code at the ends, of the sign that fine references still settling
 from the far end of the ladder would give (doc/notes/reference-settling.md);
 the ramp is the nearer measure of the static gain.
 
-Matching the channel's gain to within 0.4% in both modes is the
-lever for both ramp rows; nothing has been changed for it yet.
+## Held levels repeated
+
+To split the history from the static gain, the convert deck of C2 at tt and
+the ramp20 deck of C2 at tt were run by hand (2026-12-21 19:34 to 19:47 UTC,
+12 CPU-minutes each, extracted subTHA and comp_fine as in C2) with the input
+held at -0.4727 V for six samples, +0.4727 V for six, then two of each; the
+right codes are 3 and 124.
+
+| Mode | Codes |
+|---|---|
+| 80 MS/s | 3 4 4 4 4 4, 123 123 123 123 123 123, 4 4, 123 123 |
+| 20 MS/s | 3 3 3 3 3 2, 124 124 124 124 124 125, 3 2, 124 124 |
+
+At 80 MS/s a level that repeats reads one code nearer mid-scale at both ends,
+as on the ramp, and even the first sample after a jump from the other end
+does; only the first sample after the start-up levels reads right. In convert,
+where every sample jumps, the codes are right. At 20 MS/s the codes are right
+or one code outward. So the fast mode compresses by about one code at full
+scale when the input stays in one sub-range, the compression builds up over
+more than one sample, and it is four times weaker or absent at a quarter of
+the clock. That points at charge that the fine comparators put on the same
+window taps at every strobe, which the ladder sees as a DC current of the
+charge times the clock rate. It is not proven by these runs; a bench that
+holds the sub-range and measures the window taps' DC shift against the clock
+rate would prove or refute it.
+
+Matching the channel's gain to within 0.4% in both modes, and removing that
+shift at its source, are the levers for both ramp rows; nothing has been
+changed for either yet.
