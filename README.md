@@ -49,6 +49,9 @@ changed between them: ladder_inl (operating-point search), and the offset
 benches' largest time step, which went back to C2's after C3 because the longer
 step was not converged (doc/notes/channel-run-time.md); their figures below are
 C2's.
+Run C4, `.ci/run` on a clean clone of commit 2908cb8 (these benches), 2026-12-21
+from 19:49 to 21:14 UTC (84.9 minutes), ended in SIGNOFF OPEN with every figure
+equal to C2's, and ladder_inl_sigma equal to C3's.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
