@@ -42,4 +42,4 @@ ss, ends 71 minutes after the channel's sign-off starts. The offset benches ran
 with a longer step in C3 and are back at 0.5 ns (doc/notes/channel-run-time.md).
 Run C4 (`.ci/run` on a clean clone of commit 2908cb8, with the offset benches
 as in C2, 2026-12-21 19:49 to 21:14 UTC) took 84.9 minutes of wall time; its
-fine_offset_lp took 30.8 and coarse_offset_lp 22.1 CPU-minutes in all.
+fine_offset_lp took 25.1 and coarse_offset_lp 28.7 CPU-minutes in all.
