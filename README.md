@@ -102,7 +102,7 @@ setting the ramps would not finish within CI's time.
 | ladder_common_mode (project) | at most 30 mV | 0.90 | 0.50 | 1.81 | schematic | met |
 | legs_stability (project) | at least 45 deg | 86.7 | 86.7 | 86.7 | schematic | met |
 
-The drawn cells' own configurations passed in C2 and C3: signoff/subtha.toml
+The drawn cells' own configurations passed in C2, C3 and C4: signoff/subtha.toml
 (DRC, LVS, pex, subtha_settling and the planted layout fault) and
 signoff/comp_fine.toml (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
 0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point

@@ -26,7 +26,7 @@ are back as in C2, so their times are C2's.
 | coarse_offset, coarse_offset_lp | one comp_coarse at its outermost threshold, 40 samples each | 11 to 21 s and 28 to 50 s a sample in C2 (27 min for coarse_offset_lp) |
 | follower_offset, follower_offset_lp | the four signal followers at zero input, 40 samples each | 2 to 5 s a sample |
 | headroom | operating points at taps -4 and 132, both modes | 65 s at ff, 99 s at ss |
-| comp_decide, comp_decide_lp | 1 mV after 250 mV of the other sign | 4 to 7 s |
+| comp_decide, comp_decide_lp, fine_decide | 1 mV after 250 mV of the other sign | 4 to 7 s; fine_decide (signoff/comp_fine.toml) 3 s |
 | startup, ladder_legs, legs_loop | start-up, leg match, leg loops | 2 to 12 s |
 | sync_skew, merge_decoder | logic in Icarus | under 1 s |
 

@@ -25,9 +25,9 @@ subTHA in all):
 | 9.5 pF of MIM on each end follower's output | 3.59 |
 
 A run of the design of C2 with the taps and the end nodes saved shows the
-mechanism. When the held sample reaches the fine bank and the coarse follower
-returns from -0.44 V, both coarse taps of the window fall together by up to
-18 mV (common mode), with 2 to 14 mV between them, and recover with a time
+mechanism. At the hold edge (53 to 54 ns) RCP1 and RCN1 move apart, by up to
+29 mV; when the coarse follower then returns from -0.44 V (55 ns) both fall
+together, RCP1 by 18 mV and RCN1 by 2 to 6 mV, and they recover with a time
 constant of about 5 ns through the end followers and the ladder, whose
 resistors carry their own capacitance to the substrate; 6.9 ns later, at the
 strobe, 2 mV is left. The drawn comparator's wiring adds to the charge that

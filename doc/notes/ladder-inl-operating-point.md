@@ -29,8 +29,9 @@ The bench puts 100 Gohm from every node to ground (`rshunt=1e11`, at most
 samples then converge by source stepping without the fallback (`signoff sim
 signoff/fletsub.toml ladder_inl --samples 40`, 2026-12-21 18:20 UTC). Sample
 1, which converged in C2, gives 0.012207 LSB against 0.012152; sample 37
-gives -0.00048 LSB whichever shunt of 1 Tohm or 100 Gohm it has. A sample
-takes 19 to 28 s, 16 CPU-minutes for the 40 against 79 in C2.
+gives -0.00048 LSB whichever shunt of 1 Tohm or 100 Gohm it has. In runs C3 and
+C4 a sample took 15 to 23 s, 12.6 and 12.2 CPU-minutes for the 40 against 79
+in C2, and ladder_inl_sigma was 0.0169 LSB in both.
 
 Sample 33 still falls back, and gives -0.033 LSB there against +0.002 in C2,
 where it converged. With 40 source steps instead of 10 it converged alone,
