@@ -179,7 +179,10 @@ tt. Each case below has a short bench or a project row of its own.
      - refsettle and refsettle_lp run the real subTHA, cfollow, both banks and
        the ladder. The quiet reference is each tap 50 ns after CK2X stops.
        The residual at ss is still over its limit (see signoff/pending and
-       doc/notes/reference-settling.md for the attempts).
+       doc/notes/reference-settling.md for the attempts). The same kick,
+       5.9 mV outward at the 80 MS/s strobe at full scale, is the fast mode's
+       gain loss on the ramps (doc/notes/fine-reference-hold-kick.md);
+       neutralizing capacitors that cancel it overload the held outputs.
      - refsettle, row reference_settling (open); refsettle_lp, row
        reference_settling_lp
    * - L3

@@ -47,6 +47,15 @@ Best figures (C2): 0.91 at tt (met), 1.25 at ss, 1.07 at ff.
 The three changes landed before ramp80 was run again, so only their sum is
 measured: 1.65 to 0.91 at tt. No ramp80 run lies between them.
 
+4. The fine references' kick at the hold edge
+   (doc/notes/fine-reference-hold-kick.md): neutralizing capacitors from each
+   held output to the other sign's reference lines, 31 to 62 fF, with and
+   without a switch that opens them in low-power mode, and a bottom end
+   follower as strong as the top one. 62 fF makes repeated held levels read
+   right at tt but takes subtha_settling to 2.16, 1.67 and 2.61 mV (at most
+   2); what fits the held outputs' settling leaves the codes compressed.
+   Nothing was kept, and no ramp80 run was made with any of them.
+
 ## ramp20_code_error
 
 Best figures: 0.0002 at tt and ff in S1 (schematic; ss did not finish); 1.31
@@ -114,12 +123,17 @@ where every sample jumps, the codes are right. At 20 MS/s the codes are right
 or one code outward. So the fast mode compresses by about one code at full
 scale when the input stays in one sub-range, the compression builds up over
 more than one sample, and it is four times weaker or absent at a quarter of
-the clock. That points at charge that the fine comparators put on the same
-window taps at every strobe, which the ladder sees as a DC current of the
-charge times the clock rate. It is not proven by these runs; a bench that
-holds the sub-range and measures the window taps' DC shift against the clock
-rate would prove or refute it.
+the clock. The same deck with fast mode at a 20 MS/s clock reads right or one code
+outward, and the fine references at the 80 MS/s strobes lie 5.9 mV outward at
+full scale: the loss is charge that the fine preamplifiers' reference devices
+draw from their lines at every hold edge, which the ladder's low end has not
+given back 6 ns later (doc/notes/fine-reference-hold-kick.md).
 
 Matching the channel's gain to within 0.4% in both modes, and removing that
-shift at its source, are the levers for both ramp rows; nothing has been
-changed for either yet.
+shift at its source, are the levers for both ramp rows. The low-power mode's
+gain follows the subTHA's: subtha_step and subtha_step_lp give g_lp / g =
+1.007, 1.014 and 1.005 at tt, ss and ff (hand runs, 2026-12-21 23:45 UTC,
+design of C4 with 31 fF neutralizing caps; the four cap variants of
+doc/notes/fine-reference-hold-kick.md move g by less than 0.0005), against fitted
+channel gains of 1.012, 1.013 and 0.999 in C2, so the low-power mode's
+expansion is its own subTHA gain and differs between the corners.
