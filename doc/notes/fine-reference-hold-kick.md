@@ -91,6 +91,7 @@ CPU-minutes a run.
 | 45 fF behind one transmission gate a side, open in low-power mode (6 and 12 um) | | | 2.93, 2.71, 2.22 | 0.56, 0.20, 1.12 |
 | the same with 24 and 48 um gates | | | 1.97 at tt | |
 | bottom end follower as strong as the top one (20 fingers, 100 source units, 0.36 mW more) | 3.7 | 4, 123 | not run | |
+| bottom end as a flipped follower (4 fingers at 100 uA from a current sink, a pfet supplying the node, 2.5 kohm and 1.8 pF at its gate; loop not designed) | see below | 3, 123 to 125 | not run | |
 
 On one comp_fine, 62 fF cancels the differential kick to within 2.6 fC over
 the whole range (1.2 fC at a = 0.22 V), and in the channel the repeated
@@ -102,7 +103,11 @@ and the strobe. The held outputs have no room for that load, with or without
 a switch in series, and in low-power mode the quarter-current followers take
 the coupling worse still. A stronger bottom end follower takes 40% of the
 kick off for the power margin that fast mode has left, and the codes do not
-change.
+change. The flipped-follower sketch moves the ladder's DC, so it has no
+20 MS/s reference; against the end of the previous hold it leaves 5.7 mV of
+differential kick at the strobe, against 3.6 mV with the stronger follower and
+1.9 mV with 62 fF, and its lines still drift from sample to sample, so its
+loop would have to be designed before it says anything.
 
 ## State
 
