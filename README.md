@@ -52,6 +52,9 @@ C2's.
 Run C4, `.ci/run` on a clean clone of commit 2908cb8 (these benches), 2026-12-21
 from 19:49 to 21:14 UTC (84.9 minutes), ended in SIGNOFF OPEN with every figure
 equal to C2's, and ladder_inl_sigma equal to C3's.
+Run C5, `.ci/run` on a clean clone of commit 3cc3772 (the same circuits and
+benches), 2026-12-22 from 00:19 to 01:45 UTC (85.5 minutes), ended in SIGNOFF
+OPEN with every figure equal to C4's.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
