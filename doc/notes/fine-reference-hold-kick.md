@@ -109,13 +109,29 @@ differential kick at the strobe, against 3.6 mV with the stronger follower and
 1.9 mV with 62 fF, and its lines still drift from sample to sample, so its
 loop would have to be designed before it says anything.
 
+## Ideal ends
+
+To see whether the ends or the ladder between them hold the kick, each end
+follower was left driving a copy of its node, and an ideal unity-gain source
+copied that node onto the ladder's end through 10 ohm (hand runs of the same
+held-level decks at 80 and 20 MS/s in fast mode, tt, 2026-12-22 01:48 to
+01:57 UTC, on a scratch worktree of 2cfd2d8, 8 CPU-minutes a run). At the
+80 MS/s strobe the references then lie 0.24 mV outward of the 20 MS/s run at
+-/+0.449 V (5.9 mV with the real followers) and 1.6 to 2.7 mV at -/+0.19 V,
+whose lines sit in the ladder's middle, and the repeated levels read 3 and
+124 (codes 4 3 3 3 3, 124 124 124 124 125, 89 89 89, 38 38 38). The ends'
+impedance is what holds the kick at full scale; the ladder's middle keeps a
+smaller share.
+
 ## State
 
 Nothing was kept; the design is that of C4. The cause of the fast mode's gain
 loss is known: charge that the fine preamplifiers' reference devices draw at
 every hold edge, which the ladder's low end has not given back by the strobe.
-The fix has to make the ladder's ends stiffer at the strobe without more
-current (for instance an end buffer with local feedback, whose output
-impedance falls by its loop gain), or cancel the charge from a node that the
-held outputs do not carry. Both change the plan, and neither fits in the time
-this attempt had.
+With ideal ends the fast mode's
+compression is gone at full scale, so the fix is ends that are stiffer at the
+strobe without more current (for instance an end buffer with local feedback,
+whose output impedance falls by its loop gain, designed with its loop and the
+legs' loops together), or a cancellation from a node that the held outputs do
+not carry. Both change the plan, and neither fitted in the time this attempt
+had.
