@@ -182,7 +182,8 @@ tt. Each case below has a short bench or a project row of its own.
        doc/notes/reference-settling.md for the attempts). The same kick,
        5.9 mV outward at the 80 MS/s strobe at full scale, is the fast mode's
        gain loss on the ramps (doc/notes/fine-reference-hold-kick.md);
-       neutralizing capacitors that cancel it overload the held outputs.
+       neutralizing capacitors that cancel it overload the held outputs,
+       and ideal ladder ends remove it at full scale.
      - refsettle, row reference_settling (open); refsettle_lp, row
        reference_settling_lp
    * - L3

@@ -54,7 +54,10 @@ measured: 1.65 to 0.91 at tt. No ramp80 run lies between them.
    follower as strong as the top one. 62 fF makes repeated held levels read
    right at tt but takes subtha_settling to 2.16, 1.67 and 2.61 mV (at most
    2); what fits the held outputs' settling leaves the codes compressed.
-   Nothing was kept, and no ramp80 run was made with any of them.
+   Nothing was kept, and no ramp80 run was made with any of them. With the
+   ladder's ends driven ideally through 10 ohm (a study, not a design) the
+   repeated levels read right and the kick at full scale is gone, which
+   points the next attempt at the end buffers.
 
 ## ramp20_code_error
 
