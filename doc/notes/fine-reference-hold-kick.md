@@ -117,7 +117,7 @@ copied that node onto the ladder's end through 10 ohm (hand runs of the same
 held-level decks at 80 and 20 MS/s in fast mode, tt, 2026-12-22 01:48 to
 01:57 UTC, on a scratch worktree of 2cfd2d8, 8 CPU-minutes a run). At the
 80 MS/s strobe the references then lie 0.24 mV outward of the 20 MS/s run at
--/+0.449 V (5.9 mV with the real followers) and 1.6 to 2.7 mV at -/+0.19 V,
+-/+0.449 V (5.9 mV with the real followers) and 1.6 to 1.7 mV at -/+0.19 V,
 whose lines sit in the ladder's middle, and the repeated levels read 3 and
 124 (codes 4 3 3 3 3, 124 124 124 124 125, 89 89 89, 38 38 38). The same
 pair of runs with 50 and 150 ohm in place of 10 ohm (02:00 to 02:12 UTC,
@@ -125,7 +125,7 @@ pair of runs with 50 and 150 ohm in place of 10 ohm (02:00 to 02:12 UTC,
 
 | Ideal ends through | Outward at -0.449 V, +0.449 V (mV) | at +0.19 V, -0.19 V (mV) | Repeated levels |
 |---|---|---|---|
-| 10 ohm | 0.24, 0.24 | 2.36, 1.58 | 3, 124 |
+| 10 ohm | 0.24, 0.24 | 1.68, 1.58 | 3, 124 |
 | 50 ohm | 0.55, 0.56 | 1.79, 1.68 | 3, 124 |
 | 150 ohm | 1.70, 1.72 | 2.01, 1.89 | 3, 124 |
 | the end followers of C4 (1/gm about 250 and 420 ohm) | 5.3, 5.9 | 3.0, 2.5 | 4, 123 |
