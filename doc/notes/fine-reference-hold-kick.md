@@ -130,6 +130,11 @@ pair of runs with 50 and 150 ohm in place of 10 ohm (02:00 to 02:12 UTC,
 | 150 ohm | 1.70, 1.72 | 2.01, 1.89 | 3, 124 |
 | the end followers of C4 (1/gm about 250 and 420 ohm) | 5.3, 5.9 | 3.0, 2.5 | 4, 123 |
 
+Each figure is the mean excess of the fifteen differential references over
+the 20 MS/s run with the same ends, at the third sample of each full-scale
+level, the second at +0.19 V and the third at -0.19 V; the row of C4 is from
+the first pair of runs.
+
 The ends' impedance is what holds the kick at full scale, and an end that
 behaves as 150 ohm or less at the strobe is enough there; the ladder's middle
 keeps about 2 mV whatever the ends do.
