@@ -45,6 +45,5 @@ as in C2, 2026-12-21 19:49 to 21:14 UTC) took 84.9 minutes of wall time; its
 fine_offset_lp took 25.1 and coarse_offset_lp 28.7 CPU-minutes in all.
 Run C5 (`.ci/run` on a clean clone of commit 3cc3772, the same circuits and
 benches, 2026-12-22 00:19 to 01:45 UTC) took 85.5 minutes of wall time (.ci/run
-prints 5133 s); convert took
-11.4 to 16.5 CPU-minutes (12.5 at tt, slowest ff, -40 C), ramp80 56.4, 67.3
+prints 5133 s); convert took 11.4 to 16.5 CPU-minutes (12.5 at tt, slowest ff, -40 C), ramp80 56.4, 67.3
 and 61.0 at tt, ss and ff, and ramp20 67.8, 70.9 and 68.8.

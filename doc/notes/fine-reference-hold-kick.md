@@ -10,15 +10,16 @@ was whether the loss belongs to the fast mode or to the clock rate.
 
 ## Runs
 
-All hand runs on scratch worktrees of the design of C4 (ee18ec5), drawn
+The runs of this section and of the next two are hand runs on scratch
+worktrees of the design of C4 (ee18ec5), drawn
 subTHA and comp_fine extracted as in every channel run, tt, 2026-12-21 23:03
 to 23:59 UTC. The input of the convert deck (80 MS/s) and of the ramp20 deck
 (20 MS/s) was replaced by held levels: three quiet samples, -0.4727 V five
 times, +0.4727 V five times, +0.2 V three times and -0.2 V three times (right
 codes 3, 124, 89 and 38), and the fine reference lines, the held outputs and
 CKF were saved. `signoff sim signoff/fletsub.toml convert --corner tt` runs
-the deck at 27, -40 and 85 C; 7.8 CPU-minutes a run at 80 MS/s, 7.7 to 8.3 at
-20 MS/s.
+the deck at 27, -40 and 85 C, of which only the 27 C runs were read;
+7.8 CPU-minutes a run at 80 MS/s, 7.7 to 8.3 at 20 MS/s.
 
 | Run | Codes of the held levels (27 C) |
 |---|---|
@@ -132,8 +133,9 @@ pair of runs with 50 and 150 ohm in place of 10 ohm (02:00 to 02:12 UTC,
 
 Each figure is the mean excess of the fifteen differential references over
 the 20 MS/s run with the same ends, at the third sample of each full-scale
-level, the second at +0.19 V and the third at -0.19 V; the row of C4 is from
-the first pair of runs.
+level, the second at +0.19 V and the third at -0.19 V. The row of C4 is from
+the first pair of runs and was read on three of the fifteen lines (RFP1 -
+RFN1, RFP8 - RFN8, RFP15 - RFN15), not their mean.
 
 The ends' impedance is what holds the kick at full scale, and an end that
 behaves as 150 ohm or less at the strobe is enough there; the ladder's middle
@@ -144,9 +146,8 @@ keeps about 2 mV whatever the ends do.
 Nothing was kept; the design is that of C4. The cause of the fast mode's gain
 loss is known: charge that the fine preamplifiers' reference devices draw at
 every hold edge, which the ladder's low end has not given back by the strobe.
-With ideal ends the fast mode's
-compression is gone at full scale, so the fix is ends that are stiffer at the
-strobe without more current (for instance an end buffer with local feedback,
+With ideal ends the fast mode's compression is gone at full scale, so the fix
+is ends that are stiffer at the strobe without more current (for instance an end buffer with local feedback,
 whose output impedance falls by its loop gain, designed with its loop and the
 legs' loops together), or a cancellation from a node that the held outputs do
 not carry. Both change the plan, and neither fitted in the time this attempt

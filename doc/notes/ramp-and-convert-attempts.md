@@ -126,9 +126,9 @@ where every sample jumps, the codes are right. At 20 MS/s the codes are right
 or one code outward. So the fast mode compresses by about one code at full
 scale when the input stays in one sub-range, the compression builds up over
 more than one sample, and it is four times weaker or absent at a quarter of
-the clock. The same deck with fast mode at a 20 MS/s clock reads right or one code
-outward, and the fine references at the 80 MS/s strobes lie 5.9 mV outward at
-full scale: the loss is charge that the fine preamplifiers' reference devices
+the clock. The same deck with fast mode at a 20 MS/s clock reads right or one
+code outward, and the fine references at the 80 MS/s strobes lie 5.9 mV
+outward at full scale: the loss is charge that the fine preamplifiers' reference devices
 draw from their lines at every hold edge, which the ladder's low end has not
 given back 6 ns later (doc/notes/fine-reference-hold-kick.md).
 
@@ -137,6 +137,6 @@ shift at its source, are the levers for both ramp rows. The low-power mode's
 gain follows the subTHA's: subtha_step and subtha_step_lp give g_lp / g =
 1.007, 1.014 and 1.005 at tt, ss and ff (hand runs, 2026-12-21 23:45 UTC,
 design of C4 with 31 fF neutralizing caps; the four cap variants of
-doc/notes/fine-reference-hold-kick.md move g by less than 0.0005), against fitted
-channel gains of 1.012, 1.013 and 0.999 in C2, so the low-power mode's
+doc/notes/fine-reference-hold-kick.md move g by less than 0.0005), against
+fitted channel gains of 1.012, 1.013 and 0.999 in C2, so the low-power mode's
 expansion is its own subTHA gain and differs between the corners.
