@@ -141,14 +141,60 @@ The ends' impedance is what holds the kick at full scale, and an end that
 behaves as 150 ohm or less at the strobe is enough there; the ladder's middle
 keeps about 2 mV whatever the ends do.
 
+## Fast or slow: which part of the ends' impedance
+
+Two more studies, not designs, on scratch worktrees of the design of C6 with
+the held-level deck above (`signoff sim ... convert --corner tt`, 2026-12-22
+06:53 to 07:10 UTC, three runs each side by side, about 12 CPU-minutes a
+run). Copies of the two end followers drive unloaded nodes, and an ideal
+unity-gain source copies each onto its ladder end through:
+
+| Path | Codes at 27 C | at -40 C | at 85 C |
+|---|---|---|---|
+| 10 ohm and 100 nF (stiff from about 0.2 MHz up, no DC) | 3 3 3 3 3, 124 124 124 124 124, 89 89 89, 38 38 38 | 3 3 3 3 3, 124 125 125 125 125, 89 89 89, 39 38 38 | 0 and 127 throughout |
+| 10 ohm and 10 uH (stiff at DC, about 5 kohm at 80 MHz) | 5 5 5 4 4, 122 122 123 123 123, 88 89 89, 38 39 39 | 6 5 5 5 5, 122 123 123 123 124 | 8 7 7 6 5, 122 121 121 122 122 |
+
+With the fast path the repeated levels read right at 27 C, as they do with
+the ideal ends of the table above; at 85 C the ladder's span at the start of
+the run was 10% short (end nodes 1.1425 and 0.6750 V against 1.226 and 0.711 V
+at 27 C), which the 100 nF then held for the whole run, so that run says
+nothing about the kick. The inductive path made things worse: each window
+change swings the ends by up to 100 mV against the inductors (end_bot
+0.697 V at 40 ns, 0.800 V at 100 ns at 27 C). So what the codes need is an
+end that is stiff over the tens of nanoseconds between a hold edge and the
+strobe; a DC correction alone does not stand in for it.
+
+A first sketch of such an end, on a lumped stand-in (bottom end only: the
+end node with 1.5 pF, 200 ohm to 5 pF for the selected lines, 2.4 kohm to an
+ideal top, a 207 uA leg; 300 fC drawn at each hold edge and 500 fC returned
+at each return to track, 12.5 ns period; ngspice, tt, 2026-12-22 05:15 to
+07:20 UTC, seconds a run, scripts not kept). A super source follower (the
+follower's drain into a current sink, whose node drives an nfet_01v8_lvt
+that shunts the end, 2 to 3 kohm and 1 to 2 pF from that node to VSS, 300 uA
+in all as the bottom follower draws now) leaves 0.1 to 0.7 mV at the strobe
+against 7.7 mV for the bottom follower of C6, with 82 to 94 ohm at 1 MHz and
+120 to 170 ohm at 30 to 100 MHz. But it puts the end 25 to 42 mV above the
+follower's level: its follower device's drain sits at the shunt's gate,
+0.50 to 0.56 V, so the device runs with 0.2 V across it, near triode, where
+the signal followers have about 0.7 V. Its level would have to be set by
+something that tracks the signal followers (the plain follower, with the
+helper's DC current servoed to zero, is one way), and its loop designed at
+every corner, before it can go into the ladder.
+
 ## State
 
-Nothing was kept; the design is that of C4. The cause of the fast mode's gain
-loss is known: charge that the fine preamplifiers' reference devices draw at
-every hold edge, which the ladder's low end has not given back by the strobe.
-With ideal ends the fast mode's compression is gone at full scale, so the fix
-is ends that are stiffer at the strobe without more current (for instance an end buffer with local feedback,
+Nothing was kept; the design is that of C4 (and of C6, which repeats its
+figures). A shorter span in fast mode only (attempt 5 in
+doc/notes/ramp-and-convert-attempts.md) made the repeated levels and the ramp
+read right at tt but moved convert's alternating levels outward, so the
+compression depends on the inputs' history and cannot be trimmed out. The
+cause of the fast mode's gain loss is known: charge that the fine
+preamplifiers' reference devices draw at every hold edge, which the ladder's
+low end has not given back by the strobe. With ideal ends the fast mode's
+compression is gone at full scale, so the fix is ends that are stiffer at the
+strobe without more current (for instance an end buffer with local feedback,
 whose output impedance falls by its loop gain, designed with its loop and the
 legs' loops together), or a cancellation from a node that the held outputs do
 not carry. Both change the plan, and neither fitted in the time this attempt
-had.
+had. The fast stand-in above (10 ohm and 100 nF) says that an end stiff over
+the tens of nanoseconds before the strobe is what is needed.

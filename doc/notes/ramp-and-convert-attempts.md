@@ -58,6 +58,28 @@ measured: 1.65 to 0.91 at tt. No ramp80 run lies between them.
    ladder's ends driven ideally through 10 ohm (a study, not a design) the
    repeated levels read right and the kick at full scale is gone, which
    points the next attempt at the end buffers.
+5. A shorter span in fast mode only (not kept): one more end segment at
+   each end of the ladder (142 segments instead of 140), shorted in
+   low-power mode by switches across it (pfet_01v8, 1500 um, at the top;
+   nfet_01v8_lvt, 1400 um, at the bottom; the replica resistor's outer two
+   units at each end shorted alike by switches of a twelfth of the width),
+   so that the fast mode's 1.6% compression is taken back and the low-power
+   mode keeps its span. Scratch worktree, `signoff sim` and `signoff run`,
+   2026-12-22 05:20 to 06:52 UTC. Repeated held levels at tt, 27 C read
+   3 3 3 3 3, 125 124 124 124 124, 89 89 89, 38 38 38 (right; 4 and 123 in
+   the design of C6); at -40 C 2 3 3 3 3, 125 124 124 125 125; at 85 C
+   3 4 3 3 4, 125 123 123 123 124. ramp80 gave 0.0002 LSB at tt (fitted
+   gain 1.000), 1.0001 at ff (1.000) and 1.95 at ss (1.008: codes 122 to 126
+   one high, 114 to 119 one low), against 0.91, 1.07 and 1.25 in C6. But
+   convert, whose levels alternate across full scale, then read 8 of its 16
+   levels one code outward at tt (3, 124, 13, 114, ... as 2, 125, 12, 115,
+   ...), and up to two codes off at tt -40 C, at ss and at ff 85 C; in C6
+   it reads every level right at tt. The compression belongs to inputs that
+   repeat or move slowly, not to inputs that jump across the range, so no
+   static span serves both, and convert_tt, a met row, would have been
+   lost. The run was stopped after ramp80 and convert; its ramp20 runs at tt
+   and ff were killed when memory ran out (too many runs beside it), so it
+   has no ramp20 figure.
 
 ## ramp20_code_error
 
