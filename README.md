@@ -105,6 +105,10 @@ setting the ramps would not finish within CI's time.
 | ladder_common_mode (project) | at most 30 mV | 0.90 | 0.50 | 1.81 | schematic | met |
 | legs_stability (project) | at least 45 deg | 86.7 | 86.7 | 86.7 | schematic | met |
 
+bias_startup covers the bias generator alone. The ladder ends settle through
+the legs loops after the bias lines, and codes converted before then are wrong
+(a gain error).
+
 The drawn cells' own configurations passed in C2, C3 and C4: signoff/subtha.toml
 (DRC, LVS, pex, subtha_settling and the planted layout fault) and
 signoff/comp_fine.toml (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
