@@ -281,7 +281,9 @@ its next stage.
      - ramp80_code_error, power80, ramp20_code_error, power20
    * - subtha_step
      - subTHA with the phase generator, refladder and the fine bank, full-scale
-       steps
+       steps with the next sample of the other sign or equal, each hold read
+       5 ns after its edge against its settled value (a second run whose clock
+       stops after that hold edge)
      - subtha_settling, subtha_gain
    * - refsettle, refsettle_lp
      - the analog channel without the merge: real subTHA, followers, banks and

@@ -314,3 +314,22 @@ for the review itself. The status column says what was run since.
      - latent
      - Run times are in doc/benches.md. RC extraction was not run.
      - doc/benches.md
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - Settling benches took the output just before the fine strobe as the
+       final value, though it is still settling at ss, 1.71 V, 85 C.
+     - serious
+     - Benches read the settled hold; the subTHA misses.
+     - subtha_step, subtha_step_ideal at -40 and 85 C

@@ -55,6 +55,12 @@ equal to C2's, and ladder_inl_sigma equal to C3's.
 Run C5, `.ci/run` on a clean clone of commit 3cc3772 (the same circuits and
 benches), 2026-12-22 from 00:19 to 01:45 UTC (85.5 minutes), ended in SIGNOFF
 OPEN with every figure equal to C4's.
+subtha_step and subtha_step_ideal read each hold against its settled value
+since runs B1 to B3 (2026-12-22, the circuits of C5): B1 is
+`signoff sim signoff/fletsub.toml subtha_step` (22:00 to 22:09 UTC), B2
+`signoff run signoff/subtha.toml` (22:09 to 22:16 UTC), B3
+`signoff sim signoff/fletsub.toml subtha_step_ideal` (22:09 to 22:14 UTC); the
+rows that those benches judge carry their figures below.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -76,8 +82,8 @@ setting the ramps would not finish within CI's time.
 | ramp20_code_error | at most 1 LSB | 1.31 | 1.40 | 1.00002 | channel, drawn cells extracted | pending |
 | power80 | at most 9.0 mW | 8.62 | | | channel, drawn cells extracted | met |
 | power20 | at most 2.5 mW | 2.47 | | | channel, drawn cells extracted | met |
-| subtha_settling | at most 2 mV | 0.68 | 0.92 | 0.36 | subTHA and fine bank extracted, schematic ladder | met |
-| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.44 | 0.76 | 0.32 | subTHA and comp_fine extracted, ideal taps | met |
+| subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | pending |
+| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | pending |
 | fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 398 at -40 C, 302 at 85 C | 466, 351 | 333, 258 | schematic | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
@@ -92,9 +98,9 @@ setting the ramps would not finish within CI's time.
 | ladder_inl_sigma (project) | at most 0.1 LSB | 0.017 (40 samples, C3) | | | schematic ladder | met |
 | follower_mismatch (project) | at most 7 mV (3 sigma) | 5.42 (40 samples) | | | subTHA extracted | met |
 | follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.75 (40 samples) | | | subTHA extracted | pending |
-| subtha_gain (project) | at least 0.985 | 0.974 | 0.971 | 0.973 | subTHA and fine bank extracted | pending |
+| subtha_gain (project) | at least 0.985 | 0.972 | 0.967 | 0.971 | subTHA and fine bank extracted (B1) | pending |
 | coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank | met |
-| subtha_own_settling (project) | at most 2 mV | 0.38 | 0.74 | 0.24 | ideal taps | met |
+| subtha_own_settling (project) | at most 2 mV | 0.42 | 0.72 | 0.46 | ideal taps (B3) | met |
 | subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
 | fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |
@@ -109,9 +115,20 @@ bias_startup covers the bias generator alone. The ladder ends settle through
 the legs loops after the bias lines, and codes converted before then are wrong
 (a gain error).
 
-The drawn cells' own configurations passed in C2, C3 and C4: signoff/subtha.toml
-(DRC, LVS, pex, subtha_settling and the planted layout fault) and
-signoff/comp_fine.toml (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
+The subTHA's settling benches take each hold's final value from a second run
+in which CK2X's pulses end at the edge that starts that hold and the input and
+the coarse decisions stay, read 40 ns after the hold edge; they read four holds,
+two after a full-scale step with the next sample of the other sign arriving
+3.1 ns into the hold and two with it equal. At ss, 1.71 V, 85 C the boost
+pulse holds both outputs up until 2.3 ns after the hold edge and the falling
+output then settles with a 0.8 ns time constant, so the error at 5 ns is
+2.35 mV with ideal taps;
+the real ladder adds 1.1 to 1.5 mV on subtha_step, likely the fine references'
+kick at the hold edge (not split; doc/notes/subtha-hold-settling-hot.md).
+
+The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex
+and the planted layout fault, and misses subtha_settling at ss, 85 C (B2, on the
+pending list); signoff/comp_fine.toml passed in C2, C3 and C4 (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
 0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point
 was found by ngspice's transient fallback for 4 of 40 samples in C2, whose
 figures then depended on the path to the point; with 100 Gohm shunts on every

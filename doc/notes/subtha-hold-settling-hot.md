@@ -1,0 +1,105 @@
+# subTHA hold settling at ss, 1.71 V, 85 C
+
+## Observation
+
+subtha_step and subtha_step_ideal took the differential output 30 ps before
+the fine strobe, 1.2 ns after the instant they judge (5 ns after the hold
+edge), as the final value of each hold. At ss, 1.71 V, 85 C that output is
+itself still settling, so the benches passed a hold that misses 2 mV.
+subtha_step had not been run at ss with 85 C; subtha_step_ideal had, only in
+`make crossed` outside sign-off, against the same reference.
+
+The benches now read each judged hold against its settled value: the same
+deck runs again with CK2X's pulses ending at the CK2X fall that starts that
+hold, and the input and the coarse decisions kept at that sample's values (ngspice
+`alter` on the sources, no other change to the circuit); the output 40 ns
+after the hold edge is the final value, and the run fails unless its last
+10 ns move it by less than 20 uV (2 to 11 uV in runs B1 to B3). Four holds
+are judged: samples 3 and 4 step across full scale with the next sample of
+the other sign arriving 3.1 ns into the hold, samples 5 and 7 step across full
+scale with the next sample equal. signoff/subtha.toml judges subtha_step_ideal
+at both temperature ends of tt, ss and ff.
+
+| Bench, run | tt | ss | ff |
+|---|---|---|---|
+| subtha_step_ideal, signoff/subtha.toml, B2, -40 C | 0.25 | 0.72 | 0.17 |
+| subtha_step_ideal, signoff/subtha.toml, B2, 85 C | 0.84 | 2.35 | 0.51 |
+| subtha_step_ideal, signoff/fletsub.toml, B3 (27, -40, 85 C) | 0.42 | 0.72 | 0.46 |
+| subtha_step, signoff/fletsub.toml, B1 (27, -40, 85 C) | 1.82 | 2.23 | 1.59 |
+
+Figures in mV, the larger of the two next-sample cases; extracted subTHA and
+comp_fine, the ladder schematic in subtha_step. The same benches read
+against the output before the strobe gave 0.24 to 0.92 mV at tt, ss and ff
+(C2).
+
+## Cause
+
+Waveforms of sample 4 (a positive full-scale step) at ss, 1.71 V, 85 C,
+subtha_step_ideal with the extracted cells, stopped run (a probe copy of the
+B2 deck that saves the inner nodes, run with the same start-up file):
+
+| After the hold edge (ns) | 2.0 | 3.0 | 4.0 | 5.0 | 6.0 |
+|---|---|---|---|---|---|
+| rising output (OUTP) above its value at 8 ns (mV) | 46.3 | 16.7 | 3.0 | 0.27 | -0.15 |
+| falling output (OUTN) above its value at 8 ns (mV) | 108.0 | 32.4 | 7.95 | 2.30 | 0.71 |
+| gate difference from its final value (mV) | -9.35 | -1.93 | -0.73 | -0.34 | -0.17 |
+
+The settling boost is on from 0.28 to 2.34 ns after the hold edge at this
+corner (about a nanosecond was its design). While it is on it
+pulls both outputs up; the falling output's follower sinks the boost current
+as well as its source current, so that output sits 108 mV above its final
+value when the boost ends. From there it falls with a time constant of about
+0.8 ns, which leaves
+2.3 mV at 5 ns. The held gates are within 0.34 mV of their final difference at
+5 ns: the error is the followers' output settling after the boost, not the held
+charge. Cold, the same bench reads 0.72 mV at ss. The load that sets the time
+constant was not split; by device sizes it is mostly the fine bank's 15 input
+gates and the current source's drain (an estimate).
+
+With the real ladder (subtha_step) the error is 1.1 to 1.5 mV higher than with
+ideal taps at tt, ss and ff. The likely path is the fine references' kick at
+the hold edge (doc/notes/fine-reference-hold-kick.md) reaching the outputs
+through the fine preamplifiers; that share was not split.
+
+## Runs toward a fix (none kept)
+
+subtha_step_ideal at ss, 1.71 V, 85 C with the extracted netlist edited by
+hand (probe copies with the start-up file that signoff writes, one ngspice
+thread each, 2.5 to 6 minutes a run with several side by side):
+
+| Edit of the extracted subTHA | Error at 5 ns (mV) |
+|---|---|
+| none | 2.35 (0.51 at ff, 1.89 V, 85 C, B2) |
+| pulse resistor 8 um long instead of 14 (shorter pulse) | 2.50 |
+| pulse resistor 10 um, boost pmos 2 x 4 um a side instead of 2 x 6 | 3.11 |
+| pulse resistor 20 um | 2.24 |
+| pulse resistor 28 um | 2.51 |
+| boost pmos 2 x 8 um | 1.78; 0.56 at ss, -40 C; 0.15 at tt, 27 C; 0.57 at ff, 85 C |
+| pulse resistor 20 um and boost pmos 2 x 8 um | 1.82 |
+| boost pmos 2 x 10 um | 1.37; 0.38 at tt, 27 C; 1.03 at ff, 85 C |
+
+A shorter pulse is worse and a stronger boost is better at ss, 85 C, but
+2 x 10 um is worse at ff, 85 C. The boost is paid from VDDA at every sample:
+on the same bench at tt, 1.8 V, 27 C, VDDA's mean current over five samples rose
+from 2.524 mA to 2.558 mA with 2 x 8 um and to 2.591 mA with 2 x 10 um, 0.06 and
+0.12 mW, against about 1% of margin that power80 has on inputs that change
+sub-range every sample. Other edits were also run at tt and ff, but their decks
+held VDDA at 1.71 V by a slip, so those figures are not quoted.
+
+None was kept. The stronger boost would need its power found elsewhere in the
+channel, its layout and its views, and it is unlikely to bring subtha_step
+under 2 mV at ss, -40 C: there it takes 0.16 mV off the ideal-tap figure,
+against 0.23 mV by which subtha_step misses, where the real ladder's share
+dominates. subtha_step itself was not run with the edits.
+
+## Status
+
+subtha_settling (signoff/fletsub.toml, the specification's row on subtha_step)
+and subtha_settling in signoff/subtha.toml are pending with the figures above.
+The mend belongs in the subTHA's hold response when hot (a boost that does not
+hold the falling output up, or a lower output time constant) and in the
+references' kick at the hold edge.
+
+subtha_step_lp (20 MS/s, row subtha_settling_lp) still reads each hold 20 ns
+after its edge against the output 30 ps before its fine strobe, about 5 ns
+later; it was left as it is.
