@@ -100,7 +100,7 @@ setting the ramps would not finish within CI's time.
 | follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.75 (40 samples) | | | subTHA extracted | pending |
 | subtha_gain (project) | at least 0.985 | 0.972 | 0.967 | 0.971 | subTHA and fine bank extracted (B1) | pending |
 | coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank | met |
-| subtha_own_settling (project) | at most 2 mV | 0.42 | 0.72 | 0.46 | ideal taps (B3) | met |
+| subtha_own_settling (project) | at most 2 mV | 0.46 | 0.72 | 0.42 | ideal taps (B3) | met |
 | subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
 | fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |

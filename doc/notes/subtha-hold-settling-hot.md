@@ -24,7 +24,7 @@ at both temperature ends of tt, ss and ff.
 |---|---|---|---|
 | subtha_step_ideal, signoff/subtha.toml, B2, -40 C | 0.25 | 0.72 | 0.17 |
 | subtha_step_ideal, signoff/subtha.toml, B2, 85 C | 0.84 | 2.35 | 0.51 |
-| subtha_step_ideal, signoff/fletsub.toml, B3 (27, -40, 85 C) | 0.42 | 0.72 | 0.46 |
+| subtha_step_ideal, signoff/fletsub.toml, B3 (27, -40, 85 C) | 0.46 | 0.72 | 0.42 |
 | subtha_step, signoff/fletsub.toml, B1 (27, -40, 85 C) | 1.82 | 2.23 | 1.59 |
 
 Figures in mV, the larger of the two next-sample cases; extracted subTHA and
