@@ -61,11 +61,12 @@ ideal taps at tt, ss and ff. The likely path is the fine references' kick at
 the hold edge (doc/notes/fine-reference-hold-kick.md) reaching the outputs
 through the fine preamplifiers; that share was not split.
 
-## Runs toward a fix (none kept)
+## Runs toward a fix
 
 subtha_step_ideal at ss, 1.71 V, 85 C with the extracted netlist edited by
 hand (probe copies with the start-up file that signoff writes, one ngspice
-thread each, 2.5 to 6 minutes a run with several side by side):
+thread each, 2.5 to 6 minutes a run with several side by side), on the first
+sizing (pulse resistor 14 um, boost pmos 2 x 6 um a side):
 
 | Edit of the extracted subTHA | Error at 5 ns (mV) |
 |---|---|
@@ -77,6 +78,10 @@ thread each, 2.5 to 6 minutes a run with several side by side):
 | boost pmos 2 x 8 um | 1.78; 0.56 at ss, -40 C; 0.15 at tt, 27 C; 0.57 at ff, 85 C |
 | pulse resistor 20 um and boost pmos 2 x 8 um | 1.82 |
 | boost pmos 2 x 10 um | 1.37; 0.38 at tt, 27 C; 1.03 at ff, 85 C |
+| pulse resistor 8 um and boost pmos 2 x 10 um | 1.44; 0.33 at ss, -40 C; 0.20, 0.15, 0.34 at tt, 27, -40, 85 C; 0.34 at ff, 85 C |
+| pulse resistor 8 um and boost pmos 2 x 9 um | 1.68; 0.40 at ss, -40 C; 0.30 at ff, 85 C |
+| fine bank removed from the outputs (load split only) | 0.03 |
+| bias current 6 uA instead of 5 (follower current +20%) | 1.64 |
 
 A shorter pulse is worse and a stronger boost is better at ss, 85 C, but
 2 x 10 um is worse at ff, 85 C. The boost is paid from VDDA at every sample:
@@ -86,19 +91,56 @@ from 2.524 mA to 2.558 mA with 2 x 8 um and to 2.591 mA with 2 x 10 um, 0.06 and
 sub-range every sample. Other edits were also run at tt and ff, but their decks
 held VDDA at 1.71 V by a slip, so those figures are not quoted.
 
-None was kept. The stronger boost would need its power found elsewhere in the
-channel, its layout and its views, and it is unlikely to bring subtha_step
-under 2 mV at ss, -40 C: there it takes 0.16 mV off the ideal-tap figure,
-against 0.23 mV by which subtha_step misses, where the real ladder's share
-dominates. subtha_step itself was not run with the edits.
+The fine bank is the load that matters: without it the same hold settles to
+0.03 mV. The boost pulse, read at 0.5 V on boostb, lasts 1.52 ns at tt, 2.26 and
+1.85 ns at ss (-40 and 85 C) and 1.29 and 1.19 ns at ff (-40 and 85 C): it is
+longest at ss, -40 C, where settling is easy, so its length alone is not the
+cause. A short, strong boost slews the rising output as fast and leaves the
+falling one more time, and its charge grows less than its width: VDDA's mean
+current at tt was 2.538 mA with 8 um and 2 x 10 um against 2.524 mA. More
+follower current also works (1.64 mV for 20% more) but costs about 0.4 mW at
+80 MS/s.
+
+## Attempt 1: a shorter, stronger boost, drawn (not kept)
+
+Pulse resistor 8 um instead of 14 and boost pmos 2 x 9 um a side instead of
+2 x 6 (9 um is the equaliser's height beside it, under the centre well's tap),
+in cells/subtha.sp and layout/draw.py, with the resistor's m2 drop extended to
+the capacitor's stack. DRC, LVS and pex passed. Runs on 2026-12-22: B4 =
+`signoff run signoff/subtha.toml` (23:40 to 23:47 UTC), B5 = `signoff sim
+signoff/fletsub.toml subtha_step` (23:40 to 23:51), B6 = `signoff sim
+signoff/fletsub.toml coarse_settle subtha_step_ideal` (23:48 to 23:53), B7 =
+`signoff sim signoff/fletsub.toml convert --corner tt` (23:47 to 23:55), B8 =
+`signoff sim signoff/fletsub.toml subtha_step --corner ss --at temp=85` (23:51
+to 23:57); the first sizing's figure at that point is from the same command run
+the same evening, about 21:30 UTC.
+
+| Row, run | Attempt 1 | First sizing |
+|---|---|---|
+| subtha_settling, signoff/subtha.toml (B4 against B2) | 0.08 / 0.53 tt, 0.40 / 1.65 ss, 0.12 / 0.31 ff at -40 / 85 C: met | 2.35 at ss, 85 C |
+| subtha_settling, subtha_step (B5 against B1) | 1.73 / 2.33 / 1.57 at tt / ss / ff | 1.82 / 2.23 / 1.59 |
+| subtha_settling, subtha_step at ss, 85 C (B8) | 2.07 | 2.40 |
+| subtha_own_settling (B6 against B3) | 0.19 / 0.39 / 0.31 | 0.46 / 0.72 / 0.42 |
+| coarse_settling (B6 against C5) | 0.83 / 0.36 / 0.96 | 0.83 / 0.36 / 0.98 |
+| convert_tt (B7 against C5) | 0.0001 LSB | 0.0001 LSB |
+| convert_pvt at tt, -40 C and 85 C (B7 against C5) | 1.83 and 1.45 LSB | 1.77 and 0.92 LSB |
+| VDDA at tt on subtha_step_ideal | +5 uA (0.009 mW) | |
+
+Not kept: convert_pvt held at tt, 85 C (0.92 LSB) and misses there with the
+attempt (1.45 LSB, fitted gain 0.992), and subtha_step at ss, -40 C moved from
+2.23 to 2.33 mV. Whether the convert change is the boost's or the one-code
+sensitivity of the channel decks to xtrtol (doc/notes/channel-run-time.md) was
+not split; the ramps and the other convert corners were not run with it.
 
 ## Status
 
 subtha_settling (signoff/fletsub.toml, the specification's row on subtha_step)
-and subtha_settling in signoff/subtha.toml are pending with the figures above.
-The mend belongs in the subTHA's hold response when hot (a boost that does not
-hold the falling output up, or a lower output time constant) and in the
-references' kick at the hold edge.
+and subtha_settling in signoff/subtha.toml are pending with the first sizing's
+figures. The mend belongs in the subTHA's hold response when hot, where attempt
+1 shows the subTHA's own share can be met at little power, and in the real
+ladder's share on subtha_step, likely the references' kick at the hold edge,
+which the attempt made slightly worse at ss, -40 C. Before another attempt is
+kept, convert at every corner of convert_pvt must hold where it holds now.
 
 subtha_step_lp (20 MS/s, row subtha_settling_lp) still reads each hold 20 ns
 after its edge against the output 30 ps before its fine strobe, about 5 ns
