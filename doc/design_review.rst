@@ -328,8 +328,9 @@ Faults found after landing
      - Fix, or reason for none
      - Test or run
    * - F1
-     - Settling benches took the output just before the fine strobe as the
-       final value, though it is still settling at ss, 1.71 V, 85 C.
+     - Settling benches read the output before the fine strobe as final; it
+       still settles at ss, 1.71 V, 85 C.
      - serious
-     - Benches read the settled hold; the subTHA misses.
-     - subtha_step, subtha_step_ideal at -40 and 85 C
+     - Benches read the settled hold; unmet after three attempts, each of
+       which moved a convert code.
+     - subtha_step, subtha_step_ideal

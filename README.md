@@ -65,7 +65,8 @@ The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
 the figures of a run are in `build/signoff/fletsub/report.json`. Pending rows
-are listed with their reasons in `signoff/pending`.
+are listed with their reasons in `signoff/pending`, those marked unmet after
+three attempts with the figures of the design as it stands.
 
 The whole-channel decks run with ngspice's `xtrtol=7`, which keeps the merge's
 XSPICE bridges from cutting the truncation tolerance to 1. The same convert
@@ -82,8 +83,8 @@ setting the ramps would not finish within CI's time.
 | ramp20_code_error | at most 1 LSB | 1.31 | 1.40 | 1.00002 | channel, drawn cells extracted | pending |
 | power80 | at most 9.0 mW | 8.62 | | | channel, drawn cells extracted | met |
 | power20 | at most 2.5 mW | 2.47 | | | channel, drawn cells extracted | met |
-| subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | pending |
-| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | pending |
+| subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | unmet after three attempts |
+| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | unmet after three attempts |
 | fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 398 at -40 C, 302 at 85 C | 466, 351 | 333, 258 | schematic | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
@@ -122,9 +123,12 @@ two after a full-scale step with the next sample of the other sign arriving
 3.1 ns into the hold and two with it equal. At ss, 1.71 V, 85 C the boost
 pulse holds both outputs up until 2.3 ns after the hold edge and the falling
 output then settles with a 0.8 ns time constant, so the error at 5 ns is
-2.35 mV with ideal taps;
-the real ladder adds 1.1 to 1.5 mV on subtha_step, likely the fine references'
-kick at the hold edge (not split; doc/notes/subtha-hold-settling-hot.md).
+2.35 mV with ideal taps. The real ladder adds 1.1 to 1.5 mV on subtha_step:
+the fine references, still settling from the sub-range jump, drag the outputs
+through the fine preamplifiers' inputs. Both rows stay unmet after three
+attempts; each design that met them moved a code of convert at tt, where the
+fine thresholds sit up to 2 mV off their code centres at the strobe
+(doc/notes/subtha-hold-settling-hot.md).
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex
 and the planted layout fault, and misses subtha_settling at ss, 85 C (B2, on the

@@ -57,9 +57,26 @@ constant was not split; by device sizes it is mostly the fine bank's 15 input
 gates and the current source's drain (an estimate).
 
 With the real ladder (subtha_step) the error is 1.1 to 1.5 mV higher than with
-ideal taps at tt, ss and ff. The likely path is the fine references' kick at
-the hold edge (doc/notes/fine-reference-hold-kick.md) reaching the outputs
-through the fine preamplifiers; that share was not split.
+ideal taps at tt, ss and ff. P1, a probe copy of the subtha_step deck at tt,
+1.8 V, 27 C, the stopped run of sample 5 saving the inner nodes (2026-12-23
+02:29 to 02:31 UTC, the design as it stands):
+
+| After the hold edge (ns) | 3.0 | 4.0 | 5.0 | 6.0 | 8.0 |
+|---|---|---|---|---|---|
+| output difference from its settled value (mV) | 3.47 | 1.22 | 1.33 | 1.13 | 0.50 |
+| held gates' difference from theirs (mV) | 0.50 | 0.24 | 0.25 | 0.21 | 0.09 |
+| fine line 8, one side (mV) | -18.2 | -14.3 | -9.6 | -6.5 | -3.3 |
+| fine line 8, other side (mV) | 1.3 | -2.4 | -2.8 | -2.6 | -1.9 |
+
+The fine references of the selected sub-range are still settling from the
+sub-range jump that came about 3 ns before the hold edge, and the output error
+stops falling at 4 ns and follows them. Near balance both devices of each fine
+preamplifier pair conduct, so a reference line that moves drags its pair's tail
+and, through the signal device's gate, the follower output. That path is read
+from the waveforms; no run held the references to split it. The first run of
+P1 took attempt 1's layout from a stale build/layout; with it the run with the
+next sample and the stopped run read 1.220 and 1.218 mV at 5 ns, so the next
+sample is not the cause at tt.
 
 ## Runs toward a fix
 
@@ -132,15 +149,72 @@ attempt (1.45 LSB, fitted gain 0.992), and subtha_step at ss, -40 C moved from
 sensitivity of the channel decks to xtrtol (doc/notes/channel-run-time.md) was
 not split; the ramps and the other convert corners were not run with it.
 
+## Attempt 2: a boost steered by the other output (edited netlist, not drawn)
+
+Each side's boost pmos in series with a pmos from VDDA whose gate is the other
+output, so that the rising output takes the boost current and the falling one
+little of it. Probe copies of the B2 deck (subtha_step_ideal) with the series
+devices added by hand to the extracted subTHA, without wiring parasitics for
+them, 2026-12-23 02:00 to 02:25 UTC; and of the convert deck at tt, 85 C with
+the same edit, read by fletsub.post, 02:02 to 02:35 UTC. The unedited copies
+gave 2.35 mV at ss, 85 C and 0.917 LSB at tt, 85 C, as B2 and C8.
+
+| Series pmos, boost pmos a side | subtha_settling, ideal taps (mV) | convert at tt, 85 C (LSB) | VDDA at tt |
+|---|---|---|---|
+| pfet_01v8 36/0.15, 2 x 12 um | 0.46 ss 85 C, 1.42 ss -40 C, 0.72 tt 27 C, 0.20 ff 85 C, 0.33 ff -40 C | 1.00007 | -61 uA |
+| pfet_01v8 24/0.15, 2 x 12 um | 1.32 ss 85 C, 1.38 ss -40 C | | |
+| pfet_01v8 24/0.15, 2 x 6 um | 1.93 / 1.43 ss, 0.58 / 0.85 tt, 1.17 / 0.24 ff at 85 / -40 C | 1.84 | |
+| pfet_01v8_lvt 36/0.35, 2 x 12 um | 0.88 / 0.29 ss, 0.63 / 0.43 tt, 0.39 / 0.09 ff at 85 / -40 C | 1.84 | -17 uA |
+| pfet_01v8_lvt 24/0.35, 2 x 12 um | 1.16 / 0.22 ss at 85 / -40 C | 1.84 | |
+
+Standard-Vt series devices barely conduct at ss, -40 C, where the outputs sit
+near 1.13 V, 0.58 V below VDDA, so the rising output slews on its current
+source alone; the low-Vt ones meet the row at all six points and draw less
+than the boost of the design as it stands. Every variant moved convert's codes
+at tt, 85 C outward by one at three to five levels of 0.25 to 0.39 V in
+magnitude, so
+convert_pvt would lose tt, 85 C. Not drawn.
+
+## Attempt 3: a wider boost, drawn (not kept)
+
+Boost pmos 2 x 8 um a side instead of 2 x 6, pulse resistor 14 um as before,
+in cells/subtha.sp and layout/draw.py. The same edit of the extracted netlist
+had read convert at tt, 85 C with the codes of the design as it stands (0.917
+LSB, probe, 02:02 to 02:35 UTC). DRC, LVS and pex passed. B9 = `signoff run
+signoff/subtha.toml` (2026-12-23 02:37 to 02:41 UTC), B10 = `signoff sim
+signoff/fletsub.toml convert --corner tt` (02:40 to 02:48), B11 = `signoff sim
+signoff/fletsub.toml subtha_step` (02:44 to 02:51).
+
+| Row, run | Attempt 3 | Design as it stands |
+|---|---|---|
+| subtha_settling, signoff/subtha.toml (B9 against B2) | 0.16 / 0.32 tt, 0.57 / 1.82 ss, 0.17 / 0.56 ff at -40 / 85 C: met | 2.35 at ss, 85 C |
+| subtha_settling, subtha_step (B11 against B1) | 1.39 / 1.91 / 0.92 at tt / ss / ff: met | 1.82 / 2.23 / 1.59 |
+| convert_tt (B10 against C8) | 1.00007 LSB: missed | 0.0001 LSB |
+| convert_pvt at tt, -40 and 85 C (B10 against C8) | 1.77 and 1.31 LSB | 1.77 and 0.92 LSB |
+
+Not kept: at tt, 27 C the level +0.324 V read 106 for 105, and at 85 C +0.184
+V read 86 for 87 as well. P2, probe copies of the tt, 27 C convert deck with
+both extractions that save the held output and the fine references (02:51 to
+02:57 UTC): at the strobe that decides +0.324 V the fine bank's inputs agree
+within about 0.1 mV between the two on every line, with the held output 1.7 mV below
+line 2's threshold (a code centre would be 3.7 mV from it) in both. The codes
+differ with the same values at the strobe, so the decision follows the path of
+the preamplifiers' inputs before it; which comparator changed was not saved.
+
 ## Status
 
 subtha_settling (signoff/fletsub.toml, the specification's row on subtha_step)
-and subtha_settling in signoff/subtha.toml are pending with the first sizing's
-figures. The mend belongs in the subTHA's hold response when hot, where attempt
-1 shows the subTHA's own share can be met at little power, and in the real
-ladder's share on subtha_step, likely the references' kick at the hold edge,
-which the attempt made slightly worse at ss, -40 C. Before another attempt is
-kept, convert at every corner of convert_pvt must hold where it holds now.
+and subtha_settling in signoff/subtha.toml stay unmet after three recorded
+attempts, with the figures of the design as it stands (2.23 mV at ss on
+subtha_step, B1; 2.35 mV at ss, 85 C with ideal taps, B2). Attempts 2 and 3
+show that the subTHA can meet both rows at no more power, but each one moved a
+code of convert at tt, where convert_tt and convert_pvt at 85 C hold now. The
+channel's fine thresholds at the strobe sit up to about 2 mV off their code
+centres (3.7 mV from a threshold), from the references' residual after a
+sub-range jump and their kick at the hold edge
+(doc/notes/fine-reference-hold-kick.md), so any change in how the held output
+arrives can move a code. The subTHA's mend goes with the references' (the
+ladder ends); attempt 3 is the one to take up again then.
 
 subtha_step_lp (20 MS/s, row subtha_settling_lp) still reads each hold 20 ns
 after its edge against the output 30 ps before its fine strobe, about 5 ns
