@@ -279,6 +279,11 @@ its next stage.
    * - ramp80, ramp20
      - whole channel, 128-sample full-scale ramp in each mode
      - ramp80_code_error, power80, ramp20_code_error, power20
+   * - sine20
+     - whole channel, 20 MS/s low-power mode, 16 samples of a held full-scale
+       sine of 29 cycles in 64 at code centres, so the sub-range changes at
+       nearly every sample
+     - power20_sine
    * - subtha_step
      - subTHA with the phase generator, refladder and the fine bank, full-scale
        steps with the next sample of the other sign or equal, each hold read

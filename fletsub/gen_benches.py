@@ -1,4 +1,4 @@
-"""Write the whole-channel benches benches/convert.sp, ramp80.sp and ramp20.sp.
+"""Write the whole-channel benches benches/convert.sp, ramp80.sp, ramp20.sp and sine20.sp.
 
 python3 -m fletsub.gen_benches [--out benches]
 
@@ -7,6 +7,7 @@ without SYNC, pulses SYNC once, converts a few warm-up samples and then the
 measured ones, and writes meta.txt, codes.txt and supply.txt for fletsub.post.
 """
 import argparse
+import math
 from pathlib import Path
 
 from fletsub.metrics import LSB
@@ -21,6 +22,17 @@ WARMUP = 4
 CONVERT_CODES = [3, 124, 13, 114, 22, 105, 31, 96, 40, 87, 49, 78, 58, 69, 61, 66]
 WARMUP_CODES = [64, 10, 118, 64]
 
+
+def sine_codes(cycles, length, count):
+    """Codes of a full-scale sine of `cycles` periods in `length` samples, the first `count`
+    samples, each at the centre of the code it falls in."""
+    return [min(127, math.floor(64 + 64 * math.sin(2 * math.pi * cycles * n / length)))
+            for n in range(count)]
+
+
+# 29 cycles in 64 samples lies near Nyquist, so nearly every sample lands in another sub-range
+SINE_CODES = sine_codes(29, 64, WARMUP + 16)
+
 BENCHES = {
     "convert": dict(title="fletsub channel, 80 MS/s, 16 held levels across mid-scale",
                     period=12.5e-9, speed=1, codes=CONVERT_CODES, warmup=WARMUP_CODES,
@@ -30,6 +42,9 @@ BENCHES = {
                    power=True),
     "ramp20": dict(title="fletsub channel, 20 MS/s low-power mode, 128-sample full-scale ramp",
                    period=50e-9, speed=0, codes=list(range(128)), warmup=[0] * WARMUP,
+                   power=True),
+    "sine20": dict(title="fletsub channel, 20 MS/s low-power mode, 16 samples of a held near-Nyquist full-scale sine",
+                   period=50e-9, speed=0, codes=SINE_CODES[WARMUP:], warmup=SINE_CODES[:WARMUP],
                    power=True),
 }
 

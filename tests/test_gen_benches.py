@@ -67,3 +67,26 @@ def test_meta_matches_the_record():
     assert "echo samples 128 >> meta.txt" in text
     assert "wrdata supply.txt" in text
     assert "wrdata supply.txt" not in decks()["convert"]
+
+
+def test_sine_codes_known_answer():
+    # a sine of one cycle in four samples: zero, the top, zero, the bottom
+    assert gen_benches.sine_codes(1, 4, 4) == [64, 127, 64, 0]
+    # an eighth of a cycle: 64 + 64 / sqrt(2) = 109.25, and the top clipped to 127
+    assert gen_benches.sine_codes(1, 8, 3) == [64, 109, 127]
+
+
+def test_sine20_changes_sub_range_at_every_sample_and_continues_its_warm_up():
+    settings = gen_benches.BENCHES["sine20"]
+    codes = settings["codes"]
+    assert len(codes) == 16
+    assert all(a // 8 != b // 8 for a, b in zip(codes, codes[1:]))
+    assert settings["warmup"] + codes == gen_benches.sine_codes(29, 64, 20)
+    assert min(codes) <= 4 and max(codes) == 127
+
+
+def test_sine20_is_a_low_power_power_bench():
+    text = decks()["sine20"]
+    assert "vspeed speed 0 0" in text
+    assert "echo samples 16 >> meta.txt" in text
+    assert "wrdata supply.txt" in text

@@ -81,8 +81,9 @@ setting the ramps would not finish within CI's time.
 | convert_pvt | at most 1 LSB | 1.77 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.83 at 85 C | 1.08 at -40 C, 1.31 at 85 C | channel, drawn cells extracted | pending |
 | ramp80_code_error | at most 1 LSB | 0.91 | 1.25 | 1.07 | channel, drawn cells extracted | pending |
 | ramp20_code_error | at most 1 LSB | 1.31 | 1.40 | 1.00002 | channel, drawn cells extracted | pending |
-| power80 | at most 9.0 mW | 8.62 | | | channel, drawn cells extracted | met |
-| power20 | at most 2.5 mW | 2.47 | | | channel, drawn cells extracted | met |
+| power80 | at most 9.0 mW | 8.62 on the ramp | | | channel, drawn cells extracted | met |
+| power20 | at most 2.5 mW | 2.47 on the ramp | | | channel, drawn cells extracted | met |
+| power20_sine (project) | at most 2.5 mW | 2.54 on a held near-Nyquist sine (B12) | | | channel, drawn cells extracted | pending |
 | subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | unmet after three attempts |
 | subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | unmet after three attempts |
 | fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
@@ -140,7 +141,8 @@ node it is found directly for 39 samples, and sample 33 still falls back, as
 signoff notes (doc/notes/ladder-inl-operating-point.md).
 
 Power by block at tt (`make power-split`, 2026-12-21 14:39 UTC, schematic ladder,
-extracted subTHA and comp_fine):
+extracted subTHA and comp_fine), on 16 held levels that alternate across full
+scale:
 
 | Block | 80 MS/s (mW) | 20 MS/s (mW) |
 |---|---|---|
@@ -154,10 +156,16 @@ extracted subTHA and comp_fine):
 | ctrl_phase (VDDD) | 0.05 | 0.01 |
 | sum | 8.91 | 2.54 |
 
-The sums are a little above power80 and power20 (8.62 and 2.47 mW on the
-ramps), because power_split converts levels that alternate across full
-scale, which costs more slewing and decoder switching than a ramp. The merge runs in Icarus through d_cosim and draws no power in any
-bench, so the logic figure holds the phase generator alone.
+power_split converts levels that alternate across full scale, so the sub-range
+changes at every sample. Its sums are above power80 and power20, which are read
+on the ramps (8.62 and 2.47 mW), where each sample stays in or next to the last
+sub-range. At 20 MS/s the sum is over the 2.5 mW of power20, and so is sine20, a
+held full-scale sine of 29 cycles in 64 samples at code centres: 2.54 mW
+(VDDA 2.478, VDDD 0.059, VCM 0.002 mW; run B12, `signoff sim
+signoff/fletsub.toml sine20 --corner tt`, 2026-12-23 03:00 to 03:07 UTC, 6.6
+CPU-minutes). The row power20_sine holds power20's limit on that input and is
+pending. The merge runs in Icarus through d_cosim and draws no power in any
+bench, so the logic figures hold the phase generator alone.
 
 The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:
 reference_settling misses at every crossing (59 mV at ff with high resistors),
