@@ -334,3 +334,9 @@ Faults found after landing
      - Benches read the settled hold; unmet after three attempts, each of
        which moved a convert code.
      - subtha_step, subtha_step_ideal
+   * - F2
+     - power20 was read only on the ramp; on a held near-Nyquist sine the
+       selector's switching takes it to 2.54 mW.
+     - moderate
+     - Row power20_sine holds it; pending after one attempt.
+     - sine20 at tt

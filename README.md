@@ -164,7 +164,8 @@ held full-scale sine of 29 cycles in 64 samples at code centres: 2.54 mW
 (VDDA 2.478, VDDD 0.059, VCM 0.002 mW; run B12, `signoff sim
 signoff/fletsub.toml sine20 --corner tt`, 2026-12-23 03:00 to 03:07 UTC, 6.6
 CPU-minutes). The row power20_sine holds power20's limit on that input and is
-pending. The merge runs in Icarus through d_cosim and draws no power in any
+pending: the selector's switching on VDDD is the cause
+(doc/notes/power20-sine.md). The merge runs in Icarus through d_cosim and draws no power in any
 bench, so the logic figures hold the phase generator alone.
 
 The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:

@@ -191,6 +191,7 @@ signoff/fletsub.toml subtha_step` (02:44 to 02:51).
 | subtha_settling, subtha_step (B11 against B1) | 1.39 / 1.91 / 0.92 at tt / ss / ff: met | 1.82 / 2.23 / 1.59 |
 | convert_tt (B10 against C8) | 1.00007 LSB: missed | 0.0001 LSB |
 | convert_pvt at tt, -40 and 85 C (B10 against C8) | 1.77 and 1.31 LSB | 1.77 and 0.92 LSB |
+| ramp80_code_error and power80 at tt (B13 = `signoff sim signoff/fletsub.toml ramp80 --corner tt`, 02:40 to 03:10, against C8) | 0.906 LSB, 8.68 mW | 0.906 LSB, 8.62 mW |
 
 Not kept: at tt, 27 C the level +0.324 V read 106 for 105, and at 85 C +0.184
 V read 86 for 87 as well. P2, probe copies of the tt, 27 C convert deck with
