@@ -125,10 +125,12 @@ two after a full-scale step with the next sample of the other sign arriving
 pulse holds both outputs up until 2.3 ns after the hold edge and the falling
 output then settles with a 0.8 ns time constant, so the error at 5 ns is
 2.35 mV with ideal taps. The real ladder adds 1.1 to 1.5 mV on subtha_step:
-the fine references, still settling from the sub-range jump, drag the outputs
-through the fine preamplifiers' inputs. Both rows stay unmet after three
-attempts; each design that met them moved a code of convert at tt, where the
-fine thresholds sit up to 2 mV off their code centres at the strobe
+by the waveforms, the fine references, still settling from the sub-range
+jump, drag the outputs through the fine preamplifiers' inputs (no run held the
+references to split it). Both rows stay unmet after three
+attempts; each design that met them moved a code of convert at tt, where held
+levels reach the fine bank up to 3.3 mV off their code centres at the strobe,
+3.7 mV being the distance to a threshold
 (doc/notes/subtha-hold-settling-hot.md).
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex
@@ -165,8 +167,9 @@ held full-scale sine of 29 cycles in 64 samples at code centres: 2.54 mW
 signoff/fletsub.toml sine20 --corner tt`, 2026-12-23 03:00 to 03:07 UTC, 6.6
 CPU-minutes). The row power20_sine holds power20's limit on that input and is
 pending: the selector's switching on VDDD is the cause
-(doc/notes/power20-sine.md). The merge runs in Icarus through d_cosim and draws no power in any
-bench, so the logic figures hold the phase generator alone.
+(doc/notes/power20-sine.md). The merge runs in Icarus through d_cosim and
+draws no power in any bench, so the logic figures hold the phase generator
+alone.
 
 The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:
 reference_settling misses at every crossing (59 mV at ff with high resistors),

@@ -207,15 +207,17 @@ the preamplifiers' inputs before it; which comparator changed was not saved.
 subtha_settling (signoff/fletsub.toml, the specification's row on subtha_step)
 and subtha_settling in signoff/subtha.toml stay unmet after three recorded
 attempts, with the figures of the design as it stands (2.23 mV at ss on
-subtha_step, B1; 2.35 mV at ss, 85 C with ideal taps, B2). Attempts 2 and 3
-show that the subTHA can meet both rows at no more power, but each one moved a
-code of convert at tt, where convert_tt and convert_pvt at 85 C hold now. The
-channel's fine thresholds at the strobe sit up to about 2 mV off their code
-centres (3.7 mV from a threshold), from the references' residual after a
-sub-range jump and their kick at the hold edge
-(doc/notes/fine-reference-hold-kick.md), so any change in how the held output
-arrives can move a code. The subTHA's mend goes with the references' (the
-ladder ends); attempt 3 is the one to take up again then.
+subtha_step, B1; 2.35 mV at ss, 85 C with ideal taps, B2). Attempt 3 met both
+rows for 0.06 mW more at 80 MS/s (power80 8.68 mW, B13), and attempt 2's low-Vt
+variant met the ideal-tap row with 17 uA less VDDA, but each one moved a code
+of convert at tt, where convert_tt and convert_pvt at 85 C hold now. In P2 the
+held levels reach the fine bank at the strobe up to 3.3 mV off their code
+centres (a centre is 3.7 mV from a threshold; 1.9 mV off at +0.324 V), so any
+change in how the held output arrives can move a code. The references' kick
+and residual at the strobe (doc/notes/fine-reference-hold-kick.md) are the
+known part of that displacement; the rest was not split. The subTHA's mend goes
+with the references' (the ladder ends); attempt 3 is the one to take up again
+then.
 
 subtha_step_lp (20 MS/s, row subtha_settling_lp) still reads each hold 20 ns
 after its edge against the output 30 ps before its fine strobe, about 5 ns
