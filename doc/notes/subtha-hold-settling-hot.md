@@ -155,7 +155,7 @@ Each side's boost pmos in series with a pmos from VDDA whose gate is the other
 output, so that the rising output takes the boost current and the falling one
 little of it. Probe copies of the B2 deck (subtha_step_ideal) with the series
 devices added by hand to the extracted subTHA, without wiring parasitics for
-them, 2026-12-23 02:00 to 02:25 UTC; and of the convert deck at tt, 85 C with
+them, 2026-12-23 02:00 to 02:35 UTC; and of the convert deck at tt, 85 C with
 the same edit, read by fletsub.post, 02:02 to 02:35 UTC. The unedited copies
 gave 2.35 mV at ss, 85 C and 0.917 LSB at tt, 85 C, as B2 and C8.
 
@@ -172,8 +172,7 @@ near 1.13 V, 0.58 V below VDDA, so the rising output slews on its current
 source alone; the low-Vt ones meet the row at all six points and draw less
 than the boost of the design as it stands. Every variant moved convert's codes
 at tt, 85 C outward by one at three to five levels of 0.25 to 0.39 V in
-magnitude, so
-convert_pvt would lose tt, 85 C. Not drawn.
+magnitude, so convert_pvt would lose tt, 85 C. Not drawn.
 
 ## Attempt 3: a wider boost, drawn (not kept)
 
@@ -197,8 +196,8 @@ Not kept: at tt, 27 C the level +0.324 V read 106 for 105, and at 85 C +0.184
 V read 86 for 87 as well. P2, probe copies of the tt, 27 C convert deck with
 both extractions that save the held output and the fine references (02:51 to
 02:57 UTC): at the strobe that decides +0.324 V the fine bank's inputs agree
-within about 0.1 mV between the two on every line, with the held output 1.7 mV below
-line 2's threshold (a code centre would be 3.7 mV from it) in both. The codes
+within about 0.1 mV between the two on every line, with the held output
+1.7 mV below line 2's threshold (a code centre would be 3.7 mV from it) in both. The codes
 differ with the same values at the strobe, so the decision follows the path of
 the preamplifiers' inputs before it; which comparator changed was not saved.
 
