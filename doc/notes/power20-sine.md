@@ -27,12 +27,12 @@ replaced by the same sine and by a ramp over every fourth code (-0.277 to
 | sum | 2.531 | 2.480 | +0.051 |
 
 The selector's switching is the cause. Each change of sub-range toggles the
-enable lines of the transmission gates, and the gates' pfets (5 to 12 um at
-0.35 um, 270 of them) hold most of the switched capacitance: 0.036 mW at 1.8 V
-and 20 MHz is about 0.55 pF a sample (an estimate from the figures above). The
-ladder's recovery costs nothing in mean current, since the end followers'
-sources are constant. The coarse bank's preamplifiers add 0.013 mW on the
-larger steps.
+enable lines of the transmission gates; 0.036 mW at 1.8 V and 20 MHz is about
+0.55 pF a sample, and by device sizes the gates' pfets (5 to 12 um at 0.35 um,
+270 of them) hold most of it (an estimate; no run split the decoder from the
+gates). The ladder's recovery costs nothing in mean current, since the end
+followers' sources are constant. The coarse bank adds 0.013 mW; that share was
+not split further.
 
 The gates' widths set the references' settling after a jump
 (reference_settling_lp, 2.53 mV against 1 mV, a listed miss), so the switched
