@@ -24,8 +24,8 @@ WARMUP_CODES = [64, 10, 118, 64]
 
 
 def sine_codes(cycles, length, count):
-    """Codes of a full-scale sine of `cycles` periods in `length` samples, the first `count`
-    samples, each at the centre of the code it falls in."""
+    """The code that each of the first `count` samples of a full-scale sine of `cycles`
+    periods in `length` samples falls in; deck() holds each sample at its code's centre."""
     return [min(127, math.floor(64 + 64 * math.sin(2 * math.pi * cycles * n / length)))
             for n in range(count)]
 
