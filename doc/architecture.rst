@@ -228,8 +228,9 @@ computed in Python. Currents are for fast mode at the typical corner.
      - SPEED IBP IBN VDDA VSS
      - 100 uA
      - self-biased cascode constant-gm core with a start-up branch; outputs
-       switch by four with SPEED; settles within 1 us of power-up; the
-       ladder ends settle later, through the legs loops
+       switch by four with SPEED; in low-power mode a quarter-size copy of
+       the core replaces it; settles within 1 us of power-up; the ladder ends
+       settle later, through the legs loops
 
 The comparators' preamplifier loads follow SPEED: a load segment is shorted in
 fast mode and adds three times the load in low-power mode, so preamplifier

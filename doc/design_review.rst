@@ -338,5 +338,6 @@ Faults found after landing
      - power20 was read only on the ramp; on a held near-Nyquist sine the
        selector's switching takes it to 2.54 mW.
      - moderate
-     - Row power20_sine holds it; pending after one attempt.
+     - Row power20_sine holds it; a quarter-size bias core in low-power mode
+       brings it to 2.489 mW.
      - sine20 at tt

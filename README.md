@@ -61,6 +61,12 @@ since runs B1 to B3 (2026-12-22, the circuits of C5): B1 is
 `signoff run signoff/subtha.toml` (22:09 to 22:16 UTC), B3
 `signoff sim signoff/fletsub.toml subtha_step_ideal` (22:09 to 22:14 UTC); the
 rows that those benches judge carry their figures below.
+Runs B23 to B30 (2026-12-23) are of the bias generator with its low-power core:
+B23 is `signoff sim signoff/fletsub.toml ramp20` (07:17 to 07:54 UTC), B24
+sine20 at tt, B26 startup, B27 `signoff sim signoff/fletsub.toml
+coarse_disturb_lp refsettle_lp headroom` (07:28 to 07:32 UTC), B28
+follower_offset_lp, B29 `make power-split` and B30 ramp80 (07:58 to 08:31
+UTC); doc/notes/power20-sine.md lists them with the rest of that work.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -79,27 +85,27 @@ setting the ramps would not finish within CI's time.
 |---|---|---|---|---|---|---|
 | convert_tt | at most 1 LSB | 0.0001 | | | channel, drawn cells extracted | met |
 | convert_pvt | at most 1 LSB | 1.77 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.83 at 85 C | 1.08 at -40 C, 1.31 at 85 C | channel, drawn cells extracted | pending |
-| ramp80_code_error | at most 1 LSB | 0.91 | 1.25 | 1.07 | channel, drawn cells extracted | pending |
-| ramp20_code_error | at most 1 LSB | 1.31 | 1.40 | 1.00002 | channel, drawn cells extracted | pending |
+| ramp80_code_error | at most 1 LSB | 0.91 | 1.24 | 1.07 | channel, drawn cells extracted (B30) | pending |
+| ramp20_code_error | at most 1 LSB | 1.0002 | 1.38 | 1.00001 | channel, drawn cells extracted (B23) | pending |
 | power80 | at most 9.0 mW | 8.62 on the ramp | | | channel, drawn cells extracted | met |
-| power20 | at most 2.5 mW | 2.47 on the ramp | | | channel, drawn cells extracted | met |
-| power20_sine (project) | at most 2.5 mW | 2.54 on a held near-Nyquist sine (B12) | | | channel, drawn cells extracted | pending |
+| power20 | at most 2.5 mW | 2.42 on the ramp (B23) | | | channel, drawn cells extracted | met |
+| power20_sine (project) | at most 2.5 mW | 2.489 on a held near-Nyquist sine (B24) | | | channel, drawn cells extracted | met |
 | subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | unmet after three attempts |
 | subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | unmet after three attempts |
 | fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
-| bias_startup | at most 1000 ns | 398 at -40 C, 302 at 85 C | 466, 351 | 333, 258 | schematic | met |
+| bias_startup | at most 1000 ns | 348 at -40 C, 344 at 85 C | 423, 391 | 284, 286 | schematic (B26) | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
 | logic_bench, logic_reset, flow_* | | not built | | | | pending |
-| tail_headroom (project) | at least 100 mV at ff | | | 116.8 | schematic | met |
+| tail_headroom (project) | at least 100 mV at ff | | | 116.4 (B27) | schematic | met |
 | source_headroom (project) | at least 150 mV at ss | | 336.5 | | schematic | met |
 | reference_settling (project) | at most 1 mV at ss | | 3.80 | | channel without the merge, drawn cells extracted | pending |
-| reference_settling_lp (project) | at most 1 mV at ss | | 2.53 | | the same, low-power mode | pending |
+| reference_settling_lp (project) | at most 1 mV at ss | | 2.45 (B27) | | the same, low-power mode | pending |
 | coarse_reference_kick (project) | at most 1 mV | 1.64 | 2.03 | 1.40 | the same | pending |
 | coarse_disturb (project) | 0 wrong decisions | 2 | 2 | 2 | the same | pending |
 | coarse_disturb_lp (project) | 0 wrong decisions | 0 | 2 | 0 | the same, low-power mode | pending |
 | ladder_inl_sigma (project) | at most 0.1 LSB | 0.017 (40 samples, C3) | | | schematic ladder | met |
 | follower_mismatch (project) | at most 7 mV (3 sigma) | 5.42 (40 samples) | | | subTHA extracted | met |
-| follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.75 (40 samples) | | | subTHA extracted | pending |
+| follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.87 (40 samples, B28) | | | subTHA extracted | pending |
 | subtha_gain (project) | at least 0.985 | 0.972 | 0.967 | 0.971 | subTHA and fine bank extracted (B1) | pending |
 | coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank | met |
 | subtha_own_settling (project) | at most 2 mV | 0.46 | 0.72 | 0.42 | ideal taps (B3) | met |
@@ -142,13 +148,13 @@ figures then depended on the path to the point; with 100 Gohm shunts on every
 node it is found directly for 39 samples, and sample 33 still falls back, as
 signoff notes (doc/notes/ladder-inl-operating-point.md).
 
-Power by block at tt (`make power-split`, 2026-12-21 14:39 UTC, schematic ladder,
-extracted subTHA and comp_fine), on 16 held levels that alternate across full
-scale:
+Power by block at tt (`make power-split`, run B29, 2026-12-23 07:39 to 07:44
+UTC, schematic ladder, extracted subTHA and comp_fine), on 16 held levels that
+alternate across full scale:
 
 | Block | 80 MS/s (mW) | 20 MS/s (mW) |
 |---|---|---|
-| biasgen | 0.28 | 0.12 |
+| biasgen | 0.28 | 0.07 |
 | subtha | 2.27 | 0.52 |
 | cfollow | 1.08 | 0.27 |
 | coarse bank (15 comp_coarse, clock buffer) | 1.18 | 0.30 |
@@ -156,17 +162,17 @@ scale:
 | refladder: ladder, end followers, legs | 1.92 | 0.78 |
 | refladder: decoder and selector drivers (VDDD) | 0.21 | 0.05 |
 | ctrl_phase (VDDD) | 0.05 | 0.01 |
-| sum | 8.91 | 2.54 |
+| sum | 8.91 | 2.49 |
 
 power_split converts levels that alternate across full scale, so the sub-range
 changes at every sample. Its sums are above power80 and power20, which are read
-on the ramps (8.62 and 2.47 mW), where each sample stays in or next to the last
-sub-range. At 20 MS/s the sum is over the 2.5 mW of power20, and so is sine20, a
-held full-scale sine of 29 cycles in 64 samples at code centres: 2.54 mW
-(VDDA 2.478, VDDD 0.059, VCM 0.002 mW; run B12, `signoff sim
-signoff/fletsub.toml sine20 --corner tt`, 2026-12-23 03:00 to 03:07 UTC, 6.6
-CPU-minutes). The row power20_sine holds power20's limit on that input and is
-pending: the selector's switching on VDDD is the cause
+on the ramps (8.62 and 2.42 mW), where each sample stays in or next to the last
+sub-range; the selector's switching on VDDD costs the difference. The row
+power20_sine holds power20's limit on sine20, a held full-scale sine of 29
+cycles in 64 samples at code centres: 2.489 mW (VDDA 2.427, VDDD 0.059, VCM
+0.002 mW; run B24, `signoff sim signoff/fletsub.toml sine20 --corner tt`,
+2026-12-23 07:17 to 07:26 UTC, 8.9 minutes beside six other runs). In
+low-power mode the bias generator runs a quarter-size copy of its core
 (doc/notes/power20-sine.md). The merge runs in Icarus through d_cosim and
 draws no power in any bench, so the logic figures hold the phase generator
 alone.

@@ -15,7 +15,7 @@ are back as in C2, so their times are C2's.
 | convert | whole channel, 80 MS/s, 16 held levels, reset on the wrong edge and SYNC | 12.4 min at tt; 11.4 to 17.0 min at the six corner and temperature pairs (slowest ff, -40 C) |
 | ramp80 | whole channel, 80 MS/s, 128-sample ramp, with power | 59.5 min at tt, 65.3 at ss, 60.1 at ff |
 | ramp20 | whole channel, 20 MS/s low-power mode, the same ramp | 64.1 min at tt, 71.2 at ss, 65.2 at ff |
-| sine20 | whole channel, 20 MS/s low-power mode, 16 samples of a held full-scale sine of 29 cycles in 64, with power; tt only | 6.6 min at tt in B12 (2026-12-23, beside two other runs) |
+| sine20 | whole channel, 20 MS/s low-power mode, 16 samples of a held full-scale sine of 29 cycles in 64, with power; tt only | 8.9 min at tt in B24 (2026-12-23, beside six other runs) |
 | refsettle, refsettle_lp | channel without the merge, sub-range 0 to 15 and back | 4.7 min each at ss |
 | coarse_kick | channel without the merge, sub-range held at 1 | 3.2, 3.9 and 3.1 min at tt, ss, ff |
 | coarse_disturb, coarse_disturb_lp | channel without the merge, decisions 4.75 mV from the outermost thresholds | 5.1 to 7.3 min |

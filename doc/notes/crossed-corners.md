@@ -15,9 +15,9 @@ extracted). The locked corners stay as they are.
 
 | Row | Limit | ss_hot | ff_cold | ff_low_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| bias_startup (-40 C, 85 C) | at most 1000 ns | 465, 351 | 333, 258 | 359, 277 | 357, 274 | 443, 334 |
-| tail_headroom | at least 100 mV | 196.0 | 176.9 | 113.3 | 278.7 | **98.4** |
-| source_headroom | at least 150 mV | 484.9 | 649.9 | 606.7 | 304.9 | 832.7 |
+| bias_startup (-40 C, 85 C) | at most 1000 ns | 423, 391 | 284, 286 | 336, 262 | 340, 253 | 347, 397 |
+| tail_headroom | at least 100 mV | 195.8 | 176.7 | 112.5 | 278.2 | **98.4** |
+| source_headroom | at least 150 mV | 484.9 | 649.9 | 606.8 | 304.9 | 832.8 |
 | reference_settling | at most 1 mV | **3.50** | **5.32** | **2.36** | **3.14** | **59.1** |
 | coarse_disturb | 0 wrong | **2** | 0 | **2** | 0 | **2** |
 | coarse_settling | at most 1 mV | 0.72 | 0.42 | **1.23** | 0.55 | 0.74 |
@@ -27,7 +27,10 @@ extracted). The locked corners stay as they are.
 | ladder_common_mode | at most 30 mV | 0.79 | 0.96 | 1.96 | 0.74 | 1.31 |
 | legs_stability | at least 45 deg | 87.1 | 86.7 | 86.9 | 87.3 | 86.1 |
 
-Figures in bold miss their limit.
+Figures in bold miss their limit. The first three rows are of the bias
+generator with its low-power core (`signoff sim flow/crossed.toml startup` and
+`headroom` at the five crossings, runs B32 and B33, 2026-12-23 07:59 and 08:08
+UTC); the other rows were not run again.
 
 ## What fails
 
