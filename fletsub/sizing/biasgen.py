@@ -13,7 +13,6 @@ MASTER_N_UNITS = 8
 MASTER_P_UNITS = 16
 # the low-power core runs at this fraction of the fast core's current, at its densities
 LOW_POWER_CORE = 0.25
-SPEED_RATIO = 4
 
 
 def sizes(tables="build/tables"):
@@ -39,8 +38,6 @@ def sizes(tables="build/tables"):
         "low_power_nmos_w_um": LOW_POWER_CORE * CORE_UA / core_n["id_ua_per_um"],
         "low_power_pmos_w_um": LOW_POWER_CORE * CORE_UA / mirror_p["id_ua_per_um"],
         "low_power_rs_ohm": rs / LOW_POWER_CORE,
-        "low_power_ibn_leg_ua": MASTER_N_UNITS * UNIT_UA / SPEED_RATIO,
-        "low_power_ibp_leg_ua": MASTER_P_UNITS * UNIT_UA / SPEED_RATIO,
         "ibn_master_ua": MASTER_N_UNITS * UNIT_UA,
         "ibp_master_ua": MASTER_P_UNITS * UNIT_UA,
         "ibn_unit_gm_id": unit_n["gm_id"],

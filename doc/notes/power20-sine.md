@@ -101,8 +101,9 @@ below the threshold, and the preamplifier's outputs are still 0.93 mV (before)
 and 1.25 mV (first variant) on the other side, falling about 4 mV/ns after a
 full-scale sample of the other sign. In both designs the latch decides on the
 outputs' slope, in the preamplifier recovery that coarse_disturb misses on
-(doc/notes/cfollow-coarse-disturb.md). This variant's ramp20 was stopped after
-19 minutes, without a figure.
+(doc/notes/cfollow-coarse-disturb.md). This variant's ramp20 was started
+beside B20 rather than after it, and was stopped after 19 minutes without a
+figure once B20 had shown the lost decision.
 
 The copy's gates are four times softer than the fast core's, so 0.72 pF of MIM
 capacitance went on vpl (to VDDA) and on vnl (to VSS), about the gate
