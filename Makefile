@@ -63,7 +63,7 @@ layout:
 # outside CI, the table goes into doc/notes/crossed-corners.md
 CROSSED := ss_hot,ff_cold,ff_low_hot,ss_rc_low,ff_rc_high
 CROSSED_BENCHES := startup headroom ladder_legs legs_loop subtha_step_ideal coarse_settle \
-	comp_decide refsettle coarse_disturb
+	comp_decide comp_decide_lp refsettle coarse_disturb
 
 .PHONY: crossed
 crossed: requirements all

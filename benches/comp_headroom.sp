@@ -28,9 +28,9 @@ xhighs t132 highs ibps vdda tapfollower fingers=3
 
 * pair a at tap -4, pair b at tap 132, latches in reset
 vck ck 0 0
-xfinef lowf highf lowf highf ck vdda fqf fqbf ibnf vdda 0 comp_fine
+xfinef lowf highf lowf highf ck vdda vdda fqf fqbf ibnf vdda 0 comp_fine
 xcoarsef lowf highf lowf highf ck vdda cqf cqbf ibnf vdda 0 comp_coarse
-xfines lows highs lows highs ck 0 fqs fqbs ibns vdda 0 comp_fine
+xfines lows highs lows highs ck vdda 0 fqs fqbs ibns vdda 0 comp_fine
 xcoarses lows highs lows highs ck 0 cqs cqbs ibns vdda 0 comp_coarse
 
 .control

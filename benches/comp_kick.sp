@@ -47,7 +47,7 @@ rcin fcn cin 100
 vck ck_s 0 0
 rck ck_s ck 100
 
-xfine fip fin frp frn ck speed fq fqb ibn vdda 0 comp_fine
+xfine fip fin frp frn ck vdda speed fq fqb ibn vdda 0 comp_fine
 xcoarse cip cin fcp fcn ck speed cq cqb ibn vdda 0 comp_coarse
 cfq fq 0 5f
 cfqb fqb 0 5f

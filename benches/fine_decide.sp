@@ -33,6 +33,11 @@ xf131 t131 f131 ibp vdda tapfollower
 vck ckgen 0 pulse(0 {vddd} {tper/2-75p} 150p 150p {tper/2-150p} {tper})
 rck ckgen ck 100
 
+* equalizer, low for the quarter period after each falling clock edge, with the delay and
+* edges of the bank's gate at ss, -40 C
+veqb eqb_s 0 pulse({vddd} 0 {tper-0.12n} 1.2n 1.2n {tper/4-1.2n} {tper})
+reqb eqb_s eqb 100
+
 * overdrive pattern, changes at falling clock edges
 * each 1 mV decision follows a sample of the opposite sign
 vx xgen 0 pwl(0 {-big} {tper+0.1n} {-big} {tper+0.3n} {od} {2*tper+0.1n} {od} {2*tper+0.3n} {big}
@@ -54,12 +59,12 @@ efpl vfpl_s fm3 xfl 0 0.5
 rfpl vfpl_s vfpl 100
 efnl vfnl_s f131 xfl 0 -0.5
 rfnl vfnl_s vfnl 100
-xfl vfpl vfnl fm3 f131 ck speed qfl qbfl ibn vdda 0 comp_fine
+xfl vfpl vfnl fm3 f131 ck eqb speed qfl qbfl ibn vdda 0 comp_fine
 efph vfph_s f131 xfh 0 0.5
 rfph vfph_s vfph 100
 efnh vfnh_s fm3 xfh 0 -0.5
 rfnh vfnh_s vfnh 100
-xfh vfph vfnh f131 fm3 ck speed qfh qbfh ibn vdda 0 comp_fine
+xfh vfph vfnh f131 fm3 ck eqb speed qfh qbfh ibn vdda 0 comp_fine
 
 * merge inputs
 cqfl qfl 0 5f

@@ -42,7 +42,12 @@ rvin vin_s vin 100
 vck ckgen 0 pulse(0 {vddd} {tper/2-75p} 150p 150p {tper/2-150p} {tper})
 rck ckgen ckf 100
 
-xdut vip vin vrp vrn ckf speed q qb ibn vdda 0 comp_fine
+* equalizer, low for the quarter period after each falling clock edge, with the delay and
+* edges of the bank's gate at ss, -40 C
+veqb eqb_s 0 pulse({vddd} 0 {tper-0.12n} 1.2n 1.2n {tper/4-1.2n} {tper})
+reqb eqb_s eqb 100
+
+xdut vip vin vrp vrn ckf eqb speed q qb ibn vdda 0 comp_fine
 cq q 0 5f
 cqb qb 0 5f
 

@@ -31,7 +31,7 @@ ccfnf cfnf 0 0.8p
 xthaf inp inn vcm trk ckc vdda thpf thnf ibpf vdda 0 subtha
 cthpf thpf 0 1.5p
 cthnf thnf 0 1.5p
-xfinef cfpf cfnf cfpf cfnf ck vdda fqf fqbf ibnf vdda 0 comp_fine
+xfinef cfpf cfnf cfpf cfnf ck vdda vdda fqf fqbf ibnf vdda 0 comp_fine
 xcoarsef cfpf cfnf cfpf cfnf ck vdda cqf cqbf ibnf vdda 0 comp_coarse
 xreff vreft vrefb thf thf thf thf thf thf thf thf thf thf thf thf thf thf thf
 + rcpf_1 rcpf_2 rcpf_3 rcpf_4 rcpf_5 rcpf_6 rcpf_7 rcpf_8 rcpf_9 rcpf_10 rcpf_11 rcpf_12 rcpf_13 rcpf_14 rcpf_15
@@ -49,7 +49,7 @@ ccfns cfns 0 0.8p
 xthas inp inn vcm trk ckc 0 thps thns ibps vdda 0 subtha
 cthps thps 0 1.5p
 cthns thns 0 1.5p
-xfines cfps cfns cfps cfns ck 0 fqs fqbs ibns vdda 0 comp_fine
+xfines cfps cfns cfps cfns ck vdda 0 fqs fqbs ibns vdda 0 comp_fine
 xcoarses cfps cfns cfps cfns ck 0 cqs cqbs ibns vdda 0 comp_coarse
 xrefs vreft vrefb ths ths ths ths ths ths ths ths ths ths ths ths ths ths ths
 + rcps_1 rcps_2 rcps_3 rcps_4 rcps_5 rcps_6 rcps_7 rcps_8 rcps_9 rcps_10 rcps_11 rcps_12 rcps_13 rcps_14 rcps_15

@@ -124,7 +124,7 @@ brn15 rfn15_s 0 v = v(endb) + (0.971014 - 0.869565 * v(sel1) + 0.326087 * v(sel2
 rrn15 rfn15_s rfn15 300
 
 xfine outp outn rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfp10 rfp11 rfp12 rfp13 rfp14 rfp15
-+ rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ckf speed
++ rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9 rfn10 rfn11 rfn12 rfn13 rfn14 rfn15 ckf ckc speed
 + thf1 thf2 thf3 thf4 thf5 thf6 thf7 thf8 thf9 thf10 thf11 thf12 thf13 thf14 thf15 ibn vdda 0 fine_bank
 
 .control

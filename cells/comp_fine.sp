@@ -1,4 +1,4 @@
-.subckt comp_fine VIP VIN VRP VRN CKF SPEED Q QB IBN VDDA VSS
+.subckt comp_fine VIP VIN VRP VRN CKF EQB SPEED Q QB IBN VDDA VSS
 
 * preamp tails, 6 units each for 30 uA
 xtaila ta IBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,6 +55,11 @@ xoffpp offp SPEED VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * output caps, so the latch inputs take less of the signal at the strobe
 xcapn outn VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcapp outp VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+* equalizer, on for the quarter period after the latch resets
+* clears the last sample's overdrive and the reset kick, which otherwise decided
+* 1 mV wrong after 250 mV of the other sign at ss, 85 C
+xeq outn EQB outp VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * strongarm
 xsatail tail CKF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -166,7 +166,8 @@ mode.
    * - decoder switches the fine references
      - q2 + t_c + t_dec
      - references within 1 mV of their taps by q1 of the next period
-   * - subTHA hold edge (TRK falls)
+   * - subTHA hold edge (TRK falls); fine latches reset and fine
+       preamplifier outputs are equalized until q0
      - q3
      - C_H has acquired from q2 + d
    * - fine strobe CKF rises
@@ -181,6 +182,12 @@ sampled at q1 and loads the divider at q2, so q0 is the front end's sample
 boundary whatever edge RST_N was released on. The sample delay d and the
 ordering of the subTHA's switches are made by gates inside the subTHA. Both
 StrongARM banks hold their decisions in SR latches through their reset phase.
+The fine bank forms its equalizer phase EQB from CKF and CKC with one NAND
+gate, so EQB is low from q3 to q0, the quarter period after the fine latches
+reset. A PMOS switch in every comp_fine then pulls the preamplifier outputs
+together, which clears the previous sample's overdrive and the latch's reset
+kick before the preamplifier amplifies the held sample from q0 to q1. The
+coarse bank has no equalizer (doc/notes/comparator-equalizer.md).
 
 Blocks
 ------
@@ -220,7 +227,7 @@ computed in Python. Currents are for fast mode at the typical corner.
      - 2 x 15 uA
      - offset sigma at most 2.7 mV in both modes; decides 1 mV within T/4
    * - comp_fine
-     - VIP VIN VRP VRN CKF SPEED Q QB IBN VDDA VSS
+     - VIP VIN VRP VRN CKF EQB SPEED Q QB IBN VDDA VSS
      - 2 x 30 uA
      - offset sigma at most 2.3 mV designed (3 mV specified) in both modes;
        decides 1 mV within T/4
@@ -351,4 +358,8 @@ changes below followed.
    0.987 and convert's end codes moved by a code.
 8. subtha and comp_fine are drawn, and every channel run simulates them from
    their extracted netlists (capacitance only).
-
+9. The fine preamplifier outputs are equalized from q3 to q0. Without it, a
+   1 mV decision after a 250 mV sample of the other sign came out wrong at
+   ss, 1.71 V, 85 C and at ff, 1.89 V, 85 C with high resistors, in both
+   modes, because the saturated preamplifier and the reset kick left 10 to
+   25 mV of the wrong sign on its outputs at the strobe.

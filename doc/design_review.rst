@@ -341,3 +341,68 @@ Faults found after landing
      - Row power20_sine holds it; a quarter-size bias core in low-power mode
        brings it to 2.489 mW.
      - sine20 at tt
+   * - F3
+     - A 1 mV decision after 250 mV of the other sign comes out wrong at ss,
+       85 C and at ff, 85 C with high resistors; the saturated preamplifier
+       and the latch's reset kick leave up to 25 mV of the wrong sign on its
+       outputs at the strobe.
+     - serious
+     - comp_fine equalizes its preamplifier outputs from q3 to q0 with a PMOS
+       switch, EQB from a NAND gate in the fine bank. comp_coarse is left
+       without it, because its release at q1 raised coarse_settling to
+       1.39 mV; its error of about 3 mV at the input is within the
+       redundancy.
+     - fine_decision (signoff/comp_fine.toml), fine_decision_lp and
+       coarse_decision_lp at both temperature ends; make crossed
+
+Review of the fine equalizer
+----------------------------
+
+The equalizer of F3 was reviewed by reading the cells, the phase generator and
+the benches, with seven short ngspice decks at tt and ss, -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - The NAND gates, the EQB lines and the extra clock load cost about
+       13 uW at 20 MS/s with both banks equalized and 40 fF of wire on each
+       line, against 11 uW of margin on power20_sine.
+     - moderate
+     - The coarse bank has no equalizer, and the fine line's wire estimate is
+       10 fF beside the rail drawn in comp_fine. power20_sine reads
+       2.492 mW.
+     - sine20 at tt
+   * - E2
+     - At ss, -40 C the switch conducts about 17 kohm at a 1.21 V output
+       level, near the 16.7 kohm load, so it pulls the outputs together
+       rather than shorting them.
+     - latent
+     - None needed: the outputs follow the new input within the quarter
+       period, and comp_fine decides right at every corner.
+     - comp_decide, make crossed
+   * - E3
+     - The benches' EQB pulse had 150 ps edges at the clock edge, while the
+       bank's gate falls 0.48 ns later with a 0.96 ns rise at ss, -40 C.
+     - minor
+     - The bench pulse now has 1.2 ns edges centred 0.48 ns after the clock
+       edge.
+     - comp_decide, fine_decide, fine_offset
+   * - E4
+     - The fine bank's NAND adds about 5 fF to CKC and a third more gate to
+       each bank's first clock inverter.
+     - minor
+     - None; the channel runs include it.
+     - convert, ramp80
+   * - E5
+     - With VDDD below VDDA the NAND's pfets see 0.18 V of gate drive when
+       off and leak.
+     - latent
+     - None; the banks' clock inverters already take VDDD levels on VDDA.
+     - not simulated

@@ -227,7 +227,7 @@ def channel_front(period, speed, thc, coarse_out, clock_stop=None):
         f"+ {names('rcn')} ckc speed",
         f"+ {coarse_out} ibn vdda 0 coarse_bank",
         f"xfb thp thn {names('rfp')}",
-        f"+ {names('rfn')} ckf speed",
+        f"+ {names('rfn')} ckf ckc speed",
         f"+ {names('thf')} ibn vdda 0 fine_bank",
         "",
     ]

@@ -46,6 +46,10 @@ RES_Y = 44.4
 SWITCH_Y = 72.1
 VDDA_TOP = 74.7
 
+# equalizer on the axis in the switch row; its gate rail runs above it to both edges
+EQ_Y = 72.52
+EQB_Y = 73.6
+
 
 def strips(x0, count, length):
     return [x0 + SD / 2 + i * (SD + length) for i in range(count)]
@@ -224,8 +228,13 @@ def draw_side(top, m):
     side.hwire("m2", out_y, -4.265 - 0.13, -2.165, 0.32)
     side.stack(-3.9, out_y, "m2", "m4")
     side.stack(-2.165, out_y, "m2", "m3")
-    side.vwire("m3", -2.165, SAMPLE_GATE, RES_Y + 1.04, 0.3)
+    side.vwire("m3", -2.165, SAMPLE_GATE, EQ_Y, 0.3)
     side.stack(-1.95, RES_Y + 1.04, "m1", "m3")
+
+    # up over the loads to the equalizer
+    side.stack(-2.165, EQ_Y, "m2", "m3")
+    side.hwire("m2", EQ_Y, -2.165, -0.22, 0.32)
+    side.via1(-0.22, EQ_Y)
 
     # output capacitor beside the cascode, bottom plate down to the latch's VSS rail
     cap = (-7.9, CASCODE_Y + 0.9, -5.7, CASCODE_Y + 3.1)
@@ -276,6 +285,19 @@ def draw_side(top, m):
     side.vwire("m3", X_VDDA, VDDA_MID, VDDA_TOP + TAP_H / 2, 0.3)
     side.stack(X_VDDA, VDDA_MID, "m1", "m3")
     side.stack(X_VDDA, VDDA_TOP + TAP_H / 2, "m1", "m3")
+
+
+def draw_equalizer(top):
+    # one finger, outn strip left and outp strip right; the gate leaves on poly to the right, under the
+    # outp track, and climbs on m1 to the EQB rail
+    device = mos(top, -0.365, SWITCH_Y, "p", 0.84, 0.15, ["outn", "outp"])
+    bar = gate_bar(top, device, -1, contacts=False)
+    top.rect("poly", bar[0], bar[1], 1.065, bar[3])
+    middle = (bar[1] + bar[3]) / 2
+    stack(top, 0.9, middle, "poly", "m1")
+    vwire(top, "m1", 0.9, middle, EQB_Y, 0.26)
+    stack(top, 0.9, EQB_Y, "m1", "m2")
+    top.rect("m2", -HALF, EQB_Y - 0.15, HALF, EQB_Y + 0.15)
 
 
 def draw_latch_side(side):
@@ -437,7 +459,7 @@ def draw_rails(top):
 def labels(top):
     ports = [("m2", "IBN", -HALF + 1.0, IBN_Y), ("m1", "VSS", 0.0, VSS_LOW + TAP_H / 2),
              ("m1", "VDDA", 0.0, VDDA_MID), ("m2", "SPEED", -HALF + 1.0, SPEED_Y + SHIFT),
-             ("m4", "CKF", -HALF + 1.0, CKF_Y + SHIFT)]
+             ("m4", "CKF", -HALF + 1.0, CKF_Y + SHIFT), ("m2", "EQB", -HALF + 1.0, EQB_Y)]
     for layer, name, x, y in ports:
         top.label(layer, name, x, y)
     top.label("m1", "Q", -6.415, 71.0 + SHIFT, size=0.2)
@@ -460,13 +482,14 @@ def comparator():
         draw_side(top, m)
         draw_latch_side(Side(band, m))
     draw_centre(band)
+    draw_equalizer(top)
     place(band, top)
     labels(top)
     return top.cell
 
 
 def pair(cell):
-    """two comparators at the bank's pitch; VIP, VIN, CKF, SPEED, IBN and the rails abut"""
+    """two comparators at the bank's pitch; VIP, VIN, CKF, EQB, SPEED, IBN and the rails abut"""
     top = gdstk.Cell("fine_pair")
     top.add(gdstk.Reference(cell, (-PITCH / 2, 0)), gdstk.Reference(cell, (PITCH / 2, 0)))
     return top

@@ -67,6 +67,16 @@ sine20 at tt, B26 startup, B27 `signoff sim signoff/fletsub.toml
 coarse_disturb_lp refsettle_lp headroom` (07:28 to 07:32 UTC), B28
 follower_offset_lp, B29 `make power-split` and B30 ramp80 (07:58 to 08:31
 UTC); doc/notes/power20-sine.md lists them with the rest of that work.
+Runs B34 to B46 (2026-12-23, 19:12 to 22:40 UTC) are of comp_fine with its
+preamplifier equalizer: B38 is `signoff sim flow/crossed.toml comp_decide
+comp_decide_lp` at the locked corners and the five crossings, B39 `signoff sim
+signoff/fletsub.toml coarse_settle coarse_kick coarse_disturb
+coarse_disturb_lp refsettle refsettle_lp`, B40 the same with fine_offset
+fine_offset_lp subtha_step_ideal subtha_step, B41 convert ramp80 sine20 at tt,
+B42 `signoff run signoff/subtha.toml`, B43 subtha_step_lp ramp20, B44 convert
+at ss and ff, B45 ramp80 at ss and ff and B46 `signoff run
+signoff/comp_fine.toml`; doc/notes/comparator-equalizer.md lists them with the
+rest of that work.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -83,37 +93,37 @@ setting the ramps would not finish within CI's time.
 
 | Row | Limit | tt | ss (1.71 V, -40 C) | ff (1.89 V, 85 C) | Netlists | State |
 |---|---|---|---|---|---|---|
-| convert_tt | at most 1 LSB | 0.0001 | | | channel, drawn cells extracted | met |
-| convert_pvt | at most 1 LSB | 1.77 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.83 at 85 C | 1.08 at -40 C, 1.31 at 85 C | channel, drawn cells extracted | pending |
-| ramp80_code_error | at most 1 LSB | 0.91 | 1.24 | 1.07 | channel, drawn cells extracted (B30) | pending |
+| convert_tt | at most 1 LSB | 0.917 (B41) | | | channel, drawn cells extracted | met |
+| convert_pvt | at most 1 LSB | 0.0001 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.69 at 85 C | 1.62 at -40 C, 0.84 at 85 C | channel, drawn cells extracted (B41, B44) | pending |
+| ramp80_code_error | at most 1 LSB | 0.64 (B41) | RAMP80SS | RAMP80FF | channel, drawn cells extracted | pending |
 | ramp20_code_error | at most 1 LSB | 1.0002 | 1.38 | 1.00001 | channel, drawn cells extracted (B23) | pending |
-| power80 | at most 9.0 mW | 8.62 on the ramp | | | channel, drawn cells extracted | met |
+| power80 | at most 9.0 mW | 8.63 on the ramp (B41) | | | channel, drawn cells extracted | met |
 | power20 | at most 2.5 mW | 2.42 on the ramp (B23) | | | channel, drawn cells extracted | met |
-| power20_sine (project) | at most 2.5 mW | 2.489 on a held near-Nyquist sine (B24) | | | channel, drawn cells extracted | met |
-| subtha_settling | at most 2 mV | 1.82 | 2.23 | 1.59 | subTHA and fine bank extracted, schematic ladder (B1) | unmet after three attempts |
-| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.25 at -40 C, 0.84 at 85 C | 0.72 at -40 C, 2.35 at 85 C | 0.17 at -40 C, 0.51 at 85 C | subTHA and comp_fine extracted, ideal taps (B2) | unmet after three attempts |
-| fine_offset_sigma | at most 3 mV | 1.88 (40 samples) | | | comp_fine extracted | met |
+| power20_sine (project) | at most 2.5 mW | 2.492 on a held near-Nyquist sine (B41) | | | channel, drawn cells extracted | met |
+| subtha_settling | at most 2 mV | 1.58 | 1.72 | 1.55 | subTHA and fine bank extracted, schematic ladder (B40) | met |
+| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B42) | met |
+| fine_offset_sigma | at most 3 mV | 1.96 (40 samples, B40) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 348 at -40 C, 344 at 85 C | 423, 391 | 284, 286 | schematic (B26) | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
 | logic_bench, logic_reset, flow_* | | not built | | | | pending |
 | tail_headroom (project) | at least 100 mV at ff | | | 116.4 (B27) | schematic | met |
 | source_headroom (project) | at least 150 mV at ss | | 336.5 | | schematic | met |
-| reference_settling (project) | at most 1 mV at ss | | 3.80 | | channel without the merge, drawn cells extracted | pending |
-| reference_settling_lp (project) | at most 1 mV at ss | | 2.45 (B27) | | the same, low-power mode | pending |
-| coarse_reference_kick (project) | at most 1 mV | 1.64 | 2.03 | 1.40 | the same | pending |
-| coarse_disturb (project) | 0 wrong decisions | 2 | 2 | 2 | the same | pending |
-| coarse_disturb_lp (project) | 0 wrong decisions | 0 | 2 | 0 | the same, low-power mode | pending |
+| reference_settling (project) | at most 1 mV at ss | | 4.04 (B39) | | channel without the merge, drawn cells extracted | pending |
+| reference_settling_lp (project) | at most 1 mV at ss | | 2.45 (B39) | | the same, low-power mode | pending |
+| coarse_reference_kick (project) | at most 1 mV | 2.70 | 2.22 | 2.68 | the same (B39) | pending |
+| coarse_disturb (project) | 0 wrong decisions | 2 | 2 | 1 | the same (B39) | pending |
+| coarse_disturb_lp (project) | 0 wrong decisions | 0 | 2 | 0 | the same, low-power mode (B39) | pending |
 | ladder_inl_sigma (project) | at most 0.1 LSB | 0.017 (40 samples, C3) | | | schematic ladder | met |
 | follower_mismatch (project) | at most 7 mV (3 sigma) | 5.42 (40 samples) | | | subTHA extracted | met |
 | follower_mismatch_lp (project) | at most 7 mV (3 sigma) | 7.87 (40 samples, B28) | | | subTHA extracted | pending |
-| subtha_gain (project) | at least 0.985 | 0.972 | 0.967 | 0.971 | subTHA and fine bank extracted (B1) | pending |
-| coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank | met |
-| subtha_own_settling (project) | at most 2 mV | 0.46 | 0.72 | 0.42 | ideal taps (B3) | met |
+| subtha_gain (project) | at least 0.985 | 0.972 | 0.965 | 0.970 | subTHA and fine bank extracted (B40) | pending |
+| coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank (B39) | met |
+| subtha_own_settling (project) | at most 2 mV | 0.25 | 0.39 | 0.35 | ideal taps (B40) | met |
 | subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
-| fine_offset_lp_sigma (project) | at most 3 mV | 1.93 (40 samples) | | | comp_fine extracted | met |
-| fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.75, 0.67 | 1.09, 0.94 | 0.60, 0.54 | comp_fine extracted | met |
-| fine_decision_lp, coarse_decision_lp (project) | at most 11.4 ns, 12.5 ns | 0.73, 0.66 | 0.99, 0.89 | 0.61, 0.54 | comp_fine extracted | met |
+| fine_offset_lp_sigma (project) | at most 3 mV | 1.98 (40 samples, B40) | | | comp_fine extracted | met |
+| fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.73, 0.67 | 0.98, 0.95 | 0.60, 0.54 | comp_fine extracted (B38) | met |
+| fine_decision_lp, coarse_decision_lp (project) | at most 11.4 ns, 12.5 ns | 0.75, 0.67 at 85 C | 0.96, 0.93 at 85 C | 0.60, 0.54 at 85 C | comp_fine extracted, worst of -40 and 85 C (B38) | met |
 | sync_skew, merge_decoder, decoder_single_bubble (project) | 0 | 0, 0, 0 | | | RTL in Icarus | met |
 | leg_match (project) | at most 5 uA | 0.83 | 0.75 | 1.41 | schematic | met |
 | ladder_common_mode (project) | at most 30 mV | 0.90 | 0.50 | 1.81 | schematic | met |
@@ -127,22 +137,17 @@ The subTHA's settling benches take each hold's final value from a second run
 in which CK2X's pulses end at the edge that starts that hold and the input and
 the coarse decisions stay, read 40 ns after the hold edge; they read four holds,
 two after a full-scale step with the next sample of the other sign arriving
-3.1 ns into the hold and two with it equal. At ss, 1.71 V, 85 C the boost
-pulse holds both outputs up until 2.3 ns after the hold edge and the falling
-output then settles with a 0.8 ns time constant, so the error at 5 ns is
-2.35 mV with ideal taps. The real ladder adds 1.1 to 1.5 mV on subtha_step:
-by the waveforms, the fine references, still settling from the sub-range
-jump, drag the outputs through the fine preamplifiers' inputs (no run held the
-references to split it). Both rows stay unmet after three
-attempts; each design that met them moved a code of convert at tt, where held
-levels reach the fine bank up to 3.3 mV off their code centres at the strobe,
-3.7 mV being the distance to a threshold
-(doc/notes/subtha-hold-settling-hot.md).
+3.1 ns into the hold and two with it equal. Both rows hold at every corner
+and temperature since the fine preamplifiers' outputs are equalized from q3 to
+q0 (B40, B42). Before, at ss, 1.71 V, 85 C the fine bank's saturated
+preamplifiers held the falling output up after the hold edge, and three
+attempts on the subTHA itself each moved a code of convert
+(doc/notes/subtha-hold-settling-hot.md, doc/notes/comparator-equalizer.md).
 
-The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex
-and the planted layout fault, and misses subtha_settling at ss, 85 C (B2, on the
-pending list); signoff/comp_fine.toml passed in C2, C3 and C4 (DRC, LVS, pex, and fine_decision at 0.73, 1.06 and
-0.58 ns at tt, ss and ff on the extracted cell). ladder_inl's operating point
+The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex,
+subtha_settling and the planted layout fault (B42); signoff/comp_fine.toml
+passes DRC, LVS and pex and holds fine_decision on the extracted cell at -40
+and 85 C of every corner, 0.53 to 0.98 ns (B46). ladder_inl's operating point
 was found by ngspice's transient fallback for 4 of 40 samples in C2, whose
 figures then depended on the path to the point; with 100 Gohm shunts on every
 node it is found directly for 39 samples, and sample 33 still falls back, as
@@ -179,8 +184,9 @@ alone.
 
 The crossed corners (`make crossed`) are in doc/notes/crossed-corners.md:
 reference_settling misses at every crossing (59 mV at ff with high resistors),
-comp_decide makes a wrong 1 mV decision at ss, 85 C and at ff with high
-resistors, and tail_headroom misses by 1.6 mV at ff with high resistors.
+comp_coarse makes a wrong 1 mV decision after 250 mV of the other sign at
+ss, 85 C and at ff, 85 C with high resistors (comp_fine, which did too, now
+equalizes its preamplifier outputs), and tail_headroom misses by 1.6 mV at ff with high resistors.
 `make convert-mismatch` (convert at tt over eight fixed mismatch seeds,
 `signoff sim flow/mismatch.toml convert --corner tt --samples 8` on a clean
 clone of this design, 2026-12-21 14:47 to 15:17 UTC, 13 to 17 CPU-minutes a

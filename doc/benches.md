@@ -48,3 +48,11 @@ Run C5 (`.ci/run` on a clean clone of commit 3cc3772, the same circuits and
 benches, 2026-12-22 00:19 to 01:45 UTC) took 85.5 minutes of wall time (.ci/run
 prints 5133 s); convert took 11.4 to 16.5 CPU-minutes (12.5 at tt, slowest ff, -40 C), ramp80 56.4, 67.3
 and 61.0 at tt, ss and ff, and ramp20 67.8, 70.9 and 68.8.
+
+With comp_fine's preamplifier equalizer (runs B40 and B41, 2026-12-23, eight
+runs on eight cores, so wall times a little above CPU time): convert 8.0 to
+9.7 min at tt's three temperatures, ramp80 38 min at tt, sine20 9.4 min,
+subtha_step 9.2 to 9.3 min and subtha_step_ideal 4.2 to 4.5 min at tt, ss and
+ff. Two sign-off runs of channel benches side by side (sixteen ngspice runs of
+about 2.2 GB each) exhausted the machine's 23 GB and runs were killed, so such
+runs are started one set at a time.

@@ -13,3 +13,10 @@ The fine comparator keeps 10 fF of added output capacitance and the coarse compa
 ## Low-power mode
 
 Since the loads follow SPEED, the preamplifier saturates in low-power mode as it does in fast mode, and recovery sets a limit there too. A load four times larger in low-power mode failed comp_decide_lp at ss, and the low-power load is 3.5 times the fast-mode load (doc/notes/comparator_low_power_gain.md). With it, the output difference at the strobe for 1 mV after a 250 mV sample of the other sign is -3.5 mV at ss in low-power mode and -1.2 mV in fast mode (comp_coarse, from the decks of comp_decide_lp and comp_decide).
+
+## Hot corners
+
+At ss, 85 C and at ff, 85 C with high resistors the residual grew to 5 to
+25 mV at the preamplifier outputs and the decisions after such a sample came
+out wrong. comp_fine now equalizes its outputs for the quarter period after
+its latch resets; comp_coarse does not (doc/notes/comparator-equalizer.md).

@@ -22,7 +22,8 @@ extracted). The locked corners stay as they are.
 | coarse_disturb | 0 wrong | **2** | 0 | **2** | 0 | **2** |
 | coarse_settling | at most 1 mV | 0.72 | 0.42 | **1.23** | 0.55 | 0.74 |
 | subtha_own_settling | at most 2 mV | 1.38 | 0.11 | 1.10 | 0.39 | 1.92 |
-| fine_decision, coarse_decision | at most 2.1 ns, 3.125 ns | **wrong decision** | 0.54, 0.48 | 0.70, 0.65 | 0.94, 0.85 | **wrong decision** |
+| fine_decision, coarse_decision | at most 2.1 ns, 3.125 ns | 0.97, **wrong decision** | 0.53, 0.48 | 0.72, 0.67 | 0.91, 0.85 | 0.59, **wrong decision** |
+| fine_decision_lp, coarse_decision_lp | at most 11.4 ns, 12.5 ns | 0.96, 0.93 | 0.52, 0.48 | 0.70, 0.66 | 0.90, 0.85 | 0.60, 0.57 |
 | leg_match | at most 5 uA | 0.74 | 0.93 | 1.51 | 1.16 | 1.02 |
 | ladder_common_mode | at most 30 mV | 0.79 | 0.96 | 1.96 | 0.74 | 1.31 |
 | legs_stability | at least 45 deg | 87.1 | 86.7 | 86.9 | 87.3 | 86.1 |
@@ -30,23 +31,32 @@ extracted). The locked corners stay as they are.
 Figures in bold miss their limit. The first three rows are of the bias
 generator with its low-power core (`signoff sim flow/crossed.toml startup` and
 `headroom` at the five crossings, runs B32 and B33, 2026-12-23 07:59 and 08:08
-UTC); the other rows were not run again.
+UTC). The decision rows are of the comparators with comp_fine's equalizer (`signoff sim
+flow/crossed.toml comp_decide comp_decide_lp`, run B38, 2026-12-23 20:30 UTC; the
+low-power runs are read at each crossing's own temperature).
+The other rows were not run again.
 
 ## What fails
 
 - reference_settling misses at every crossing, as it does at ss. At
   ff_rc_high it leaves 59 mV, twenty times the locked corners' worst. This
   case was not looked into.
-- comp_decide gives a wrong 1 mV decision after a 250 mV sample of the other
-  sign at ss_hot and ff_rc_high, where the preamplifier's resistor loads are
-  high. The recovery margin at ss was already small
-  (doc/notes/comparator_recovery.md), and high resistors lengthen it.
+- comp_decide gave a wrong 1 mV decision after a 250 mV sample of the other
+  sign at ss_hot and ff_rc_high in all four comparators, and comp_decide_lp
+  in comp_fine. comp_fine now equalizes its preamplifier outputs from q3 to
+  q0 and decides right at every crossing in both modes; comp_coarse still
+  decides wrong at those two crossings in fast mode, an error of about 3 mV
+  at the input that the redundancy absorbs
+  (doc/notes/comparator-equalizer.md).
 - tail_headroom misses by 1.6 mV at ff_rc_high, coarse_settling by 0.23 mV
   at ff_low_hot, and coarse_disturb fails where it fails at the locked
   corners.
 
-None of these was mended here, and no crossed case was added as a row. They
-are listed for the work that closes the corners.
+The fine comparator's case is kept as rows: fine_decision in
+signoff/comp_fine.toml and fine_decision_lp and coarse_decision_lp in
+signoff/fletsub.toml run at both ends of the temperature range at every
+locked corner, which includes ss, 85 C. The other misses are listed for the
+work that closes the corners.
 
 ## Run time
 
