@@ -67,7 +67,7 @@ sine20 at tt, B26 startup, B27 `signoff sim signoff/fletsub.toml
 coarse_disturb_lp refsettle_lp headroom` (07:28 to 07:32 UTC), B28
 follower_offset_lp, B29 `make power-split` and B30 ramp80 (07:58 to 08:31
 UTC); doc/notes/power20-sine.md lists them with the rest of that work.
-Runs B34 to B46 (2026-12-23, 19:12 to 22:40 UTC) are of comp_fine with its
+Runs B34 to B46 (2026-12-23, 19:12 to 22:31 UTC) are of comp_fine with its
 preamplifier equalizer: B38 is `signoff sim flow/crossed.toml comp_decide
 comp_decide_lp` at the locked corners and the five crossings, B39 `signoff sim
 signoff/fletsub.toml coarse_settle coarse_kick coarse_disturb
@@ -95,10 +95,10 @@ setting the ramps would not finish within CI's time.
 |---|---|---|---|---|---|---|
 | convert_tt | at most 1 LSB | 0.917 (B41) | | | channel, drawn cells extracted | met |
 | convert_pvt | at most 1 LSB | 0.0001 at -40 C, 0.92 at 85 C | 1.77 at -40 C, 1.69 at 85 C | 1.62 at -40 C, 0.84 at 85 C | channel, drawn cells extracted (B41, B44) | pending |
-| ramp80_code_error | at most 1 LSB | 0.64 (B41) | RAMP80SS | RAMP80FF | channel, drawn cells extracted | pending |
-| ramp20_code_error | at most 1 LSB | 1.0002 | 1.38 | 1.00001 | channel, drawn cells extracted (B23) | pending |
+| ramp80_code_error | at most 1 LSB | 0.64 (B41) | 0.91 (B45) | 0.65 (B45) | channel, drawn cells extracted | met |
+| ramp20_code_error | at most 1 LSB | 1.0002 | 0.80 | 0.98 | channel, drawn cells extracted (B43) | pending |
 | power80 | at most 9.0 mW | 8.63 on the ramp (B41) | | | channel, drawn cells extracted | met |
-| power20 | at most 2.5 mW | 2.42 on the ramp (B23) | | | channel, drawn cells extracted | met |
+| power20 | at most 2.5 mW | 2.42 on the ramp (B43) | | | channel, drawn cells extracted | met |
 | power20_sine (project) | at most 2.5 mW | 2.492 on a held near-Nyquist sine (B41) | | | channel, drawn cells extracted | met |
 | subtha_settling | at most 2 mV | 1.58 | 1.72 | 1.55 | subTHA and fine bank extracted, schematic ladder (B40) | met |
 | subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B42) | met |
@@ -119,7 +119,7 @@ setting the ramps would not finish within CI's time.
 | subtha_gain (project) | at least 0.985 | 0.972 | 0.965 | 0.970 | subTHA and fine bank extracted (B40) | pending |
 | coarse_settling (project) | at most 1 mV | 0.83 | 0.36 | 0.98 | subTHA and coarse bank (B39) | met |
 | subtha_own_settling (project) | at most 2 mV | 0.25 | 0.39 | 0.35 | ideal taps (B40) | met |
-| subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.54, 0.24 | 0.20, 0.13 | 1.11, 0.55 | low-power mode | met |
+| subtha_settling_lp, coarse_settling_lp (project) | at most 2 mV, 1 mV | 0.50, 0.24 | 0.14, 0.13 | 1.08, 0.55 | low-power mode (subtha_settling_lp B43; coarse_settling_lp not run again, its bank unchanged) | met |
 | coarse_offset_sigma, coarse_offset_lp_sigma (project) | at most 2.7 mV | 2.14, 2.03 (40 samples each) | | | schematic | met |
 | fine_offset_lp_sigma (project) | at most 3 mV | 1.98 (40 samples, B40) | | | comp_fine extracted | met |
 | fine_decision, coarse_decision (project) | at most 2.1 ns, 3.125 ns | 0.73, 0.67 | 0.98, 0.95 | 0.60, 0.54 | comp_fine extracted (B38) | met |

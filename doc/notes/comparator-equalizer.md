@@ -52,10 +52,11 @@ corner. In the channel (B40, B41, 20:43 to 21:21 UTC, drawn cells extracted):
 |---|---|---|
 | convert at tt, 27 / -40 / 85 C | 0.0001 / 1.77 / 0.917 LSB | 0.917 / 0.0001 / 0.917 LSB |
 | convert at ss, -40 / 85 C and ff, -40 / 85 C | 1.77 / 1.83 / 1.08 / 1.31 LSB | 1.77 / 1.69 / 1.62 / 0.84 LSB (B44, 21:38 to 21:56 UTC) |
-| ramp80_code_error at tt | 0.906 LSB | 0.638 LSB |
+| ramp80_code_error at tt / ss / ff | 0.906 / 1.238 / 1.071 LSB | 0.638 / 0.906 / 0.654 LSB, met (ss and ff: B45, 21:51 to 22:31 UTC) |
 | subtha_settling (subtha_step) at tt / ss / ff | 1.82 / 2.23 / 1.59 mV | 1.55 to 1.72 mV, met |
 | subtha_settling (signoff/subtha.toml, ideal taps) at ss, 85 C | 2.35 mV | 0.32 mV, met (B42, 21:23 to 21:33 UTC) |
-| power80, power20_sine | 8.619, 2.489 mW | 8.635, 2.492 mW |
+| ramp20_code_error at tt / ss / ff | 1.0002 / 1.38 / 1.00001 LSB | 1.0002 / 0.80 / 0.98 LSB (B43, 21:23 to 22:14 UTC) |
+| power80, power20, power20_sine | 8.619, 2.419, 2.489 mW | 8.635, 2.422, 2.492 mW |
 | coarse_reference_kick at tt / ss / ff | 1.64 / 2.03 / 1.40 mV | 2.70 / 2.22 / 2.68 mV |
 | reference_settling at ss | 3.80 mV | 4.04 mV |
 

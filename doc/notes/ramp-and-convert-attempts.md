@@ -162,3 +162,11 @@ design of C4 with 31 fF neutralizing caps; the four cap variants of
 doc/notes/fine-reference-hold-kick.md move g by less than 0.0005), against
 fitted channel gains of 1.012, 1.013 and 0.999 in C2, so the low-power mode's
 expansion is its own subTHA gain and differs between the corners.
+
+## Fine equalizer
+
+With comp_fine's preamplifier outputs equalized from q3 to q0
+(doc/notes/comparator-equalizer.md) ramp80_code_error holds at every corner:
+0.64, 0.91 and 0.65 LSB at tt, ss and ff (runs B41 and B45, 2026-12-23), with
+the fitted gain still 0.984. convert_pvt still misses at ss at both
+temperatures and at ff, -40 C.
