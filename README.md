@@ -139,9 +139,10 @@ the coarse decisions stay, read 40 ns after the hold edge; they read four holds,
 two after a full-scale step with the next sample of the other sign arriving
 3.1 ns into the hold and two with it equal. Both rows hold at every corner
 and temperature since the fine preamplifiers' outputs are equalized from q3 to
-q0 (B40, B42). Before, at ss, 1.71 V, 85 C the fine bank's saturated
-preamplifiers held the falling output up after the hold edge, and three
-attempts on the subTHA itself each moved a code of convert
+q0 (B40, B42), with the subTHA unchanged, so at ss, 1.71 V, 85 C the fine
+bank's saturated preamplifiers most likely held the falling output up after
+the hold edge (not split by a run of its own). Three attempts on the subTHA
+itself had each moved a code of convert
 (doc/notes/subtha-hold-settling-hot.md, doc/notes/comparator-equalizer.md).
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex,

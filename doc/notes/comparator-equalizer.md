@@ -48,7 +48,7 @@ comp_decide_lp`, 20:30 UTC). The low-power rows and fine_decision in
 signoff/comp_fine.toml now run at both ends of the temperature range at every
 corner. In the channel (B40, B41, 20:43 to 21:21 UTC, drawn cells extracted):
 
-| Row | Before | With the fine equalizer |
+| Row | Before (C13, clean-clone CI of the previous design) | With the fine equalizer |
 |---|---|---|
 | convert at tt, 27 / -40 / 85 C | 0.0001 / 1.77 / 0.917 LSB | 0.917 / 0.0001 / 0.917 LSB |
 | convert at ss, -40 / 85 C and ff, -40 / 85 C | 1.77 / 1.83 / 1.08 / 1.31 LSB | 1.77 / 1.69 / 1.62 / 0.84 LSB (B44, 21:38 to 21:56 UTC) |
@@ -61,9 +61,10 @@ corner. In the channel (B40, B41, 20:43 to 21:21 UTC, drawn cells extracted):
 | reference_settling at ss | 3.80 mV | 4.04 mV |
 
 Both subTHA settling rows, unmet after three attempts on the subTHA itself,
-now hold at every corner and temperature: what held the falling output up
-after the hold edge was the fine bank's saturated preamplifiers, whose
-outputs and cascode sources recovered through the input pairs' capacitance.
+now hold at every corner and temperature with the subTHA unchanged. So the
+falling output was most likely held up after the hold edge by the fine bank's
+saturated preamplifiers recovering through the input pairs' capacitance; no
+run of its own split this.
 
 The release at q0 now swings the saturated fine preamplifiers' outputs a
 quarter period later than before, and their kick into the fine references

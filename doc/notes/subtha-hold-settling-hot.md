@@ -229,8 +229,8 @@ With comp_fine's preamplifier outputs equalized from q3 to q0
 subtha_settling 1.58 / 1.72 / 1.55 mV at tt / ss / ff on subtha_step (B40,
 2026-12-23 20:43 to 21:21 UTC) and 0.16 to 0.37 mV at the six corner and
 temperature points of signoff/subtha.toml, 0.32 mV at ss, 85 C (B42, 21:23 to
-21:33 UTC). The boost's hold-up of the falling output, read above with the
-fine bank as load, was the bank's saturated preamplifiers recovering through
-their input pairs; the held output now settles within the row without a
-change to the subTHA. convert_tt moved from 0.0001 to 0.917 LSB at tt, 27 C
+21:33 UTC). The held output now settles within the row without a change to
+the subTHA, so the hold-up of the falling output read above with the fine
+bank as load was most likely the bank's saturated preamplifiers recovering
+through their input pairs (not split by a run of its own). convert_tt moved from 0.0001 to 0.917 LSB at tt, 27 C
 and stays met (B41).
