@@ -69,6 +69,12 @@ CROSSED_BENCHES := startup headroom ladder_legs legs_loop subtha_step_ideal coar
 crossed: requirements all
 	signoff sim flow/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $$(nproc)
 
+# ramp80 at both ends of the temperature range of every corner; outside CI (flow/temperature.toml
+# says why), the figures go into the README
+.PHONY: ramp80-temperature
+ramp80-temperature: requirements all
+	signoff sim flow/temperature.toml ramp80 --corner tt,ss,ff --at temp=-40,85 -j 6
+
 # convert at tt over eight mismatch seeds; outside CI, every result goes into the README
 .PHONY: convert-mismatch
 convert-mismatch: requirements all
