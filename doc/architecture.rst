@@ -285,8 +285,11 @@ its next stage.
        alternating across mid-scale after 4 warm-up samples
      - convert_tt, convert_pvt
    * - ramp80, ramp20
-     - whole channel, 128-sample full-scale ramp in each mode
-     - ramp80_code_error, power80, ramp20_code_error, power20
+     - whole channel, 128-sample full-scale ramp in each mode; ramp80 also at
+       both ends of the temperature range of every corner, outside CI
+       (flow/temperature.toml)
+     - ramp80_code_error, power80, ramp20_code_error, power20,
+       ramp80_temperature
    * - sine20
      - whole channel, 20 MS/s low-power mode, 16 samples of a held full-scale
        sine of 29 cycles in 64 at code centres, so the sub-range changes at
@@ -298,6 +301,11 @@ its next stage.
        5 ns after its edge against its settled value (a second run whose clock
        stops after that hold edge)
      - subtha_settling, subtha_gain
+   * - subtha_select
+     - the same four holds on the analog channel without the merge, the
+       selector driven by the coarse bank's own decisions, at both ends of
+       the temperature range of every corner
+     - subtha_settling_select
    * - refsettle, refsettle_lp
      - the analog channel without the merge: real subTHA, followers, banks and
        ladder, sub-range jumps 0 to 15 and back, fine lines against their

@@ -354,6 +354,13 @@ Faults found after landing
        redundancy.
      - fine_decision (signoff/comp_fine.toml), fine_decision_lp and
        coarse_decision_lp at both temperature ends; make crossed
+   * - F4
+     - Selector switches 1.1 ns before the hold edge at ss, 1.71 V, 85 C:
+       subtha_select 2.27 mV, ramp80 1.11 LSB.
+     - serious
+     - Unmet after three attempts; a CK2X coarse strobe met subtha_select
+       but broke ramp20.
+     - subtha_select; make ramp80-temperature
 
 Review of the fine equalizer
 ----------------------------

@@ -90,3 +90,40 @@ def test_sine20_is_a_low_power_power_bench():
     assert "vspeed speed 0 0" in text
     assert "echo samples 16 >> meta.txt" in text
     assert "wrdata supply.txt" in text
+
+
+def _alters(deck, source):
+    """Value lists of every `alter @SOURCE[pwl]` line, in deck order."""
+    rows = []
+    for line in deck.splitlines():
+        text = line.strip()
+        if text.startswith(f"alter @{source}[pwl] = ["):
+            rows.append(text.split("[", 2)[2].rstrip(" ]").split())
+    return rows
+
+
+def _seconds(token):
+    return float(token[:-1]) * 1e-9 if token.endswith("n") else float(token)
+
+
+def test_subtha_select_stopped_clocks_end_with_the_q2_pulse_of_their_sample():
+    deck = gen_benches.subtha_select()
+    clocks = _alters(deck, "vck")
+    assert len(clocks) == 4
+    for sample, values in zip((3, 4, 5, 7), clocks):
+        rises = [_seconds(values[i]) for i in range(0, len(values) - 2, 2)
+                 if values[i + 1] == "0" and values[i + 3] == "$vd"]
+        q2 = gen_benches.FIRST_Q0 + sample * 12.5e-9 + 12.5e-9 / 2
+        assert abs(rises[-1] - (q2 - gen_benches.EDGE_CLOCK / 2)) < 1e-12
+        assert values[-1] == "0"
+
+
+def test_subtha_select_stopped_inputs_keep_their_sample_and_its_sign():
+    deck = gen_benches.subtha_select()
+    expected = {3: 0.05, 4: 0.55, 5: 0.05, 7: 0.55}
+    for (sample, inp), values in zip(expected.items(), _alters(deck, "vinp")):
+        assert abs(_seconds(values[-2]) - (gen_benches.FIRST_Q0 + sample * 12.5e-9
+                                            + gen_benches.EDGE_IN)) < 1e-12
+        assert float(values[-1]) == inp
+    for (sample, inp), values in zip(expected.items(), _alters(deck, "vinn")):
+        assert abs(float(values[-1]) - (0.6 - inp)) < 1e-9

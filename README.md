@@ -77,6 +77,16 @@ B42 `signoff run signoff/subtha.toml`, B43 subtha_step_lp ramp20, B44 convert
 at ss and ff, B45 ramp80 at ss and ff and B46 `signoff run
 signoff/comp_fine.toml`; doc/notes/comparator-equalizer.md lists them with the
 rest of that work.
+Runs B47 to B51 and the probes P7 (2026-12-24, 04:13 to 06:40 UTC) are of the
+fine references' timing at ss, 1.71 V, 85 C: B47 is `signoff sim
+signoff/fletsub.toml subtha_select --corner ss --at temp=85` on the design as
+it stands, B48 to B51 ran the attempt with the coarse bank strobed from CK2X
+that was not kept; doc/notes/fine-references-switched-late.md lists them.
+Run C15, `.ci/run` on a clean clone of commit 3f37a67 (the design as it
+stands with subtha_select and its row), 2026-12-24 06:41 to 07:57 UTC, ended
+in SIGNOFF OPEN with every failure on the pending list; CI wall time 4500 s
+(75 minutes). Its figures equal the earlier runs' where the benches are
+unchanged.
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -101,6 +111,8 @@ setting the ramps would not finish within CI's time.
 | power20 | at most 2.5 mW | 2.42 on the ramp (B43) | | | channel, drawn cells extracted | met |
 | power20_sine (project) | at most 2.5 mW | 2.492 on a held near-Nyquist sine (B41) | | | channel, drawn cells extracted | met |
 | subtha_settling | at most 2 mV | 1.58 | 1.72 | 1.55 | subTHA and fine bank extracted, schematic ladder (B40) | met |
+| subtha_settling_select (project) | at most 2 mV | 0.76 at -40 C, 1.00 at 85 C | 1.30 at -40 C, 2.27 at 85 C | 0.88 at -40 C, 0.64 at 85 C | the selector driven by the coarse bank's decisions; channel without the merge, drawn cells extracted (C15; 2.27 also B47) | pending |
+| ramp80_temperature (project, flow/temperature.toml, outside CI) | at most 1 LSB | not run at -40 and 85 C | 1.11 at 85 C (B50, attempt 2's circuit) | not run at -40 C | channel, drawn cells extracted | pending |
 | subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B42) | met |
 | fine_offset_sigma | at most 3 mV | 1.96 (40 samples, B40) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 348 at -40 C, 344 at 85 C | 423, 391 | 284, 286 | schematic (B26) | met |
@@ -137,13 +149,21 @@ The subTHA's settling benches take each hold's final value from a second run
 in which CK2X's pulses end at the edge that starts that hold and the input and
 the coarse decisions stay, read 40 ns after the hold edge; they read four holds,
 two after a full-scale step with the next sample of the other sign arriving
-3.1 ns into the hold and two with it equal. Both rows hold at every corner
-and temperature since the fine preamplifiers' outputs are equalized from q3 to
-q0 (B40, B42), with the subTHA unchanged, so at ss, 1.71 V, 85 C the fine
-bank's saturated preamplifiers most likely held the falling output up after
-the hold edge (not split by a run of its own). Three attempts on the subTHA
-itself had each moved a code of convert
-(doc/notes/subtha-hold-settling-hot.md, doc/notes/comparator-equalizer.md).
+3.1 ns into the hold and two with it equal. subtha_step switches the selector
+from ideal sources at q2 + 0.5 ns and runs at the locked corners;
+signoff/subtha.toml holds the references with ideal taps at both temperature
+ends. Both hold since the fine preamplifiers' outputs are equalized from q3 to
+q0 (B40, B42; doc/notes/subtha-hold-settling-hot.md,
+doc/notes/comparator-equalizer.md). With the selector driven by the coarse
+bank's own decisions, as in the channel, subtha_select misses at ss, 1.71 V,
+85 C: 2.27 mV (B47). There the coarse decisions come 1.7 ns after the q2 edge
+and the selector switches 1.1 ns before the hold edge, so the fine references
+are still settling at the hold edge and at the fine strobe; the same cause
+reads ramp80's code 7, the first after a sub-range change, as 9 (1.11 LSB,
+B50, on attempt 2's circuit, which left that code as it was). Both rows are listed unmet after three attempts
+(doc/notes/fine-references-switched-late.md). ramp80_code_error holds at the
+locked corners; at the other temperature ends of tt and ff ramp80 was not
+run.
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex,
 subtha_settling and the planted layout fault (B42); signoff/comp_fine.toml

@@ -20,6 +20,7 @@ are back as in C2, so their times are C2's.
 | coarse_kick | channel without the merge, sub-range held at 1 | 3.2, 3.9 and 3.1 min at tt, ss, ff |
 | coarse_disturb, coarse_disturb_lp | channel without the merge, decisions 4.75 mV from the outermost thresholds | 5.1 to 7.3 min |
 | subtha_step, subtha_step_lp | subTHA with phase generator, refladder and fine bank; subtha_step runs four more times, to the settled value of each of four holds | subtha_step 8.1 to 8.3 min in B1 (three runs beside nine others on eight cores, so above its CPU time), 6.1 min at ss, 85 C beside one other run; subtha_step_lp 1.5 to 1.6 min |
+| subtha_select | channel without the merge, subtha_step's four holds with the selector driven by the coarse bank, 40 ps step, four more runs to the settled holds; six corner and temperature pairs | 18.5 min at ss, 85 C alone (B47, 2026-12-24); 18 to 23 min at the six points in C15 (2026-12-24, eight runs on eight cores) |
 | subtha_step_ideal | subTHA and fine bank, ideal taps, with the same four settled holds | 2.9 min at ss, 85 C beside one other run; 4.2 to 6.6 min in B2 and B3 (nine runs side by side) |
 | coarse_settle, coarse_settle_lp | subTHA and cfollow on one 100-ohm input, real coarse bank | 60 to 78 s |
 | ladder_inl | ladder and selector at DC, 40 mismatch samples | 15 to 23 s a sample, 12.6 min in all (79 in C2) |

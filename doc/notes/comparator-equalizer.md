@@ -61,7 +61,10 @@ corner. In the channel (B40, B41, 20:43 to 21:21 UTC, drawn cells extracted):
 | reference_settling at ss | 3.80 mV | 4.04 mV |
 
 Both subTHA settling rows, unmet after three attempts on the subTHA itself,
-now hold at every corner and temperature with the subTHA unchanged. So the
+now hold with the subTHA unchanged: subtha_step at the locked corners and
+signoff/subtha.toml at both temperature ends of every corner. With the
+selector driven by the coarse bank's own decisions the held output still
+misses at ss, 1.71 V, 85 C (doc/notes/fine-references-switched-late.md). So the
 falling output was most likely held up after the hold edge by the fine bank's
 saturated preamplifiers recovering through the input pairs' capacitance; no
 run of its own split this.

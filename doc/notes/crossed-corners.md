@@ -58,6 +58,13 @@ signoff/fletsub.toml run at both ends of the temperature range at every
 locked corner, which includes ss, 85 C. The other misses are listed for the
 work that closes the corners.
 
+At ss, 1.71 V, 85 C (the crossing ss_hot) the whole channel also
+misses subtha_settling and ramp80, because the coarse decisions switch the
+fine references only 1.1 ns before the hold edge there. Those two are rows
+now: subtha_settling_select in signoff/fletsub.toml and ramp80_temperature in
+flow/temperature.toml, both at both temperature ends of every locked corner
+and both pending (doc/notes/fine-references-switched-late.md).
+
 ## Run time
 
 Each bench took the same time as at the locked corners within about 30%

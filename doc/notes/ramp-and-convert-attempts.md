@@ -166,7 +166,8 @@ expansion is its own subTHA gain and differs between the corners.
 ## Fine equalizer
 
 With comp_fine's preamplifier outputs equalized from q3 to q0
-(doc/notes/comparator-equalizer.md) ramp80_code_error holds at every corner:
-0.64, 0.91 and 0.65 LSB at tt, ss and ff (runs B41 and B45, 2026-12-23), with
-the fitted gain still 0.984. convert_pvt still misses at ss at both
+(doc/notes/comparator-equalizer.md) ramp80_code_error holds at the locked
+corners: 0.64, 0.91 and 0.65 LSB at tt, ss and ff (runs B41 and B45,
+2026-12-23), with the fitted gain still 0.984. At ss, 1.71 V, 85 C ramp80
+reads 1.11 LSB (doc/notes/fine-references-switched-late.md). convert_pvt still misses at ss at both
 temperatures and at ff, -40 C.
