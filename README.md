@@ -112,7 +112,7 @@ setting the ramps would not finish within CI's time.
 | power20_sine (project) | at most 2.5 mW | 2.492 on a held near-Nyquist sine (B41) | | | channel, drawn cells extracted | met |
 | subtha_settling | at most 2 mV | 1.58 | 1.72 | 1.55 | subTHA and fine bank extracted, schematic ladder (B40) | met |
 | subtha_settling_select (project) | at most 2 mV | 0.76 at -40 C, 1.00 at 85 C | 1.30 at -40 C, 2.27 at 85 C | 0.88 at -40 C, 0.64 at 85 C | the selector driven by the coarse bank's decisions; channel without the merge, drawn cells extracted (C15; 2.27 also B47) | pending |
-| ramp80_temperature (project, flow/temperature.toml, outside CI) | at most 1 LSB | not run at -40 and 85 C | 1.11 at 85 C (B50, attempt 2's circuit) | not run at -40 C | channel, drawn cells extracted | pending |
+| ramp80_temperature (project, flow/temperature.toml, outside CI) | at most 1 LSB | 1.18 at -40 C, 0.64 at 85 C | 0.91 at -40 C, 1.53 at 85 C | 1.35 at -40 C, 0.65 at 85 C | channel, drawn cells extracted (B52) | pending |
 | subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B42) | met |
 | fine_offset_sigma | at most 3 mV | 1.96 (40 samples, B40) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 348 at -40 C, 344 at 85 C | 423, 391 | 284, 286 | schematic (B26) | met |
@@ -160,10 +160,12 @@ bank's own decisions, as in the channel, subtha_select misses at ss, 1.71 V,
 and the selector switches 1.1 ns before the hold edge, so the fine references
 are still settling at the hold edge and at the fine strobe; the same cause
 reads ramp80's code 7, the first after a sub-range change, as 9 (1.11 LSB,
-B50, on attempt 2's circuit, which left that code as it was). Both rows are listed unmet after three attempts
+B50, on attempt 2's circuit; 1.53 LSB on the design as it stands, B52, with a
+fitted gain of 0.976 and a different pattern, not split). Both
+rows are listed unmet after three attempts
 (doc/notes/fine-references-switched-late.md). ramp80_code_error holds at the
-locked corners; at the other temperature ends of tt and ff ramp80 was not
-run.
+locked corners; B52 (`make ramp80-temperature`, 2026-12-24 08:00 to 08:48
+UTC) also misses at tt, -40 C (1.18 LSB) and ff, -40 C (1.35), not split.
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex,
 subtha_settling and the planted layout fault (B42); signoff/comp_fine.toml

@@ -122,9 +122,10 @@ is no fix.
 Both rows stay pending as unmet after three attempts. subtha_settling_select
 reads 2.27 mV at ss, 85 C on the design as it stands (B47, and C15 =
 `.ci/run` on a clean clone of 3f37a67, 06:41 to 07:57 UTC); C15 reads 0.76 /
-1.00 mV at tt -40 / 85 C, 1.30 at ss -40 C and 0.88 / 0.64 at ff. ramp80_temperature reads 1.11 LSB at ss, 85 C in B50, which ran
-attempt 2's circuit; on the design as it stands ramp80 was not run there
-again, and the probe P7 shows the same 1.86 to 2.09 mV threshold shift at
-code 7's strobe that reads it as 9. tt and ff at their other temperature
-ends were not run (`make ramp80-temperature` runs all six). The circuit is
+1.00 mV at tt -40 / 85 C, 1.30 at ss -40 C and 0.88 / 0.64 at ff. ramp80_temperature: B52 = `make ramp80-temperature` on 5ab330f (08:00 to
+08:48 UTC, six runs, 30 to 44 CPU-minutes each) reads 1.18 / 0.64 LSB at tt
+-40 / 85 C, 0.91 / 1.53 at ss and 1.35 / 0.65 at ff. At ss, 85 C the pattern
+differs from B50's (1.11 LSB on attempt 2's circuit, code 7 read as 9): the
+fitted gain is 0.976 against 0.984, and codes 20 to 40 and 110 to 126 lie 1.0
+to 1.5 LSB below the line. None of the three misses was split. The circuit is
 as it was before the bench was written.
