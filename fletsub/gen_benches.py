@@ -647,8 +647,8 @@ def subtha_select():
     lines += ["end",
               "if $found",
               "  let drift_uv = 1e6 * max(max(abs($f3 - $l3), abs($f4 - $l4)), max(abs($f5 - $l5), abs($f7 - $l7)))",
-              "  let other_mv = 1000 * max(abs($e3 - $f3), abs($e4 - $f4))",
-              "  let equal_mv = 1000 * max(abs($e5 - $f5), abs($e7 - $f7))",
+              *[f"  let {kind}_mv = 1000 * max(" + ", ".join(f"abs($e{k} - $f{k})" for k, case in held.items() if case == kind) + ")"
+                for kind in ("other", "equal")],
               "  echo \"final_drift_uv = $&drift_uv\"",
               "  echo \"settle_other_mv = $&other_mv\"",
               "  echo \"settle_equal_mv = $&equal_mv\"",
