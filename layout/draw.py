@@ -523,8 +523,11 @@ def resistor(lay, x, y0, length):
     lay.rect("rpm", x - 0.635, y0 - 0.2, x + 0.635, y1 + 0.2)
     lay.rect("npc", x - 0.27, y0 - 0.095, x + 0.27, y1 + 0.095)
     lay.rect("psdm", x - 0.95, y0 - 0.775, x + 0.95, y1 + 0.775)
-    for ya, yb in ((y0, y0 + head), (y1 - head, y1)):
-        lay.rect("licon", x - 0.095, ya + 0.08, x + 0.095, ya + 2.08)
+    # each slot contact runs from the body's edge to 0.08 um short of its poly end, so that the
+    # npc around the poly (0.095 um beyond it) encloses the contact by 0.175 um (0.1 needed)
+    contacts = ((y0 + 0.08, y0 + head), (y1 - head, y1 - 0.08))
+    for (ya, yb), (ca, cb) in zip(((y0, y0 + head), (y1 - head, y1)), contacts):
+        lay.rect("licon", x - 0.095, ca, x + 0.095, cb)
         lay.rect("li", x - 0.175, ya, x + 0.175, yb)
         cuts(lay, "mcon", x - 0.085, ya + 0.1, x + 0.085, yb - 0.1)
         lay.rect("m1", x - 0.145, ya + 0.03, x + 0.145, yb - 0.03)

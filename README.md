@@ -31,9 +31,12 @@ cells; the merge runs from the same RTL in Icarus through ngspice's d_cosim.
 
 | Drawn cell | Area | Checks |
 |---|---|---|
-| subtha | 6,234 um2 | DRC clean, LVS match, subtha_settling on the extracted cell (`signoff/subtha.toml`) |
-| comp_fine | 1,832 um2 (24.25 x 75.5 um, pitch 24 um) | DRC clean, LVS match, fine_decision on the extracted cell (`signoff/comp_fine.toml`) |
-| fine_pair | two comp_fine abutted | DRC clean with the kit's KLayout deck; not run through Magic DRC or LVS |
+| subtha | 6,234 um2 | DRC clean in sky130A_mr.drc and Magic, LVS match, subtha_settling on the extracted cell (`signoff/subtha.toml`) |
+| comp_fine | 1,832 um2 (24.25 x 75.5 um, pitch 24 um) | DRC clean in sky130A_mr.drc and Magic, LVS match, fine_decision on the extracted cell (`signoff/comp_fine.toml`) |
+| fine_pair | two comp_fine abutted | DRC clean in the kit's KLayout deck sky130A_mr.drc; not run through Magic DRC or LVS |
+
+The kit's older KLayout deck, sky130A.lydrc, with its front-end rules on, reports items on all three cells
+that were not examined (B54; doc/notes/layout-subtha.md, doc/notes/layout-comp-fine.md).
 
 ![subTHA layout](doc/subtha_layout.png)
 
@@ -87,6 +90,10 @@ stands with subtha_select and its row), 2026-12-24 06:41 to 07:57 UTC, ended
 in SIGNOFF OPEN with every failure on the pending list; CI wall time 4500 s
 (75 minutes). Its figures equal the earlier runs' where the benches are
 unchanged.
+Runs B53 and B54 (2026-12-25) are of the drawn cells: B53 is `signoff run
+signoff/subtha.toml` (09:00 to 09:11 UTC, SIGNOFF PASS, spec check 659 s wall
+for its six points), B54 the kit's sky130A.lydrc run by hand on the three GDS
+files with its front-end rules on (15 to 22 s each).
 The subTHA and comp_fine are simulated from their extracted netlists
 (capacitance only) wherever a bench holds them; every other block is the
 schematic, with junction areas and estimated wire loads. After `make signoff`
@@ -113,7 +120,7 @@ setting the ramps would not finish within CI's time.
 | subtha_settling | at most 2 mV | 1.58 | 1.72 | 1.55 | subTHA and fine bank extracted, schematic ladder (B40) | met |
 | subtha_settling_select (project) | at most 2 mV | 0.76 at -40 C, 1.00 at 85 C | 1.30 at -40 C, 2.27 at 85 C | 0.88 at -40 C, 0.64 at 85 C | the selector driven by the coarse bank's decisions; channel without the merge, drawn cells extracted (C15; 2.27 also B47) | pending |
 | ramp80_temperature (project, flow/temperature.toml, outside CI) | at most 1 LSB | 1.18 at -40 C, 0.64 at 85 C | 0.91 at -40 C, 1.53 at 85 C | 1.35 at -40 C, 0.65 at 85 C | channel, drawn cells extracted (B52) | pending |
-| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B42) | met |
+| subtha_settling (signoff/subtha.toml) | at most 2 mV | 0.22 at -40 C, 0.20 at 85 C | 0.31 at -40 C, 0.32 at 85 C | 0.16 at -40 C, 0.37 at 85 C | subTHA and comp_fine extracted, ideal taps (B53) | met |
 | fine_offset_sigma | at most 3 mV | 1.96 (40 samples, B40) | | | comp_fine extracted | met |
 | bias_startup | at most 1000 ns | 348 at -40 C, 344 at 85 C | 423, 391 | 284, 286 | schematic (B26) | met |
 | model_enob, model_missing_codes, model_agreement | | not built | | | | pending |
@@ -168,7 +175,7 @@ locked corners; B52 (`make ramp80-temperature`, 2026-12-24 08:00 to 08:48
 UTC) also misses at tt, -40 C (1.18 LSB) and ff, -40 C (1.35), not split.
 
 The drawn cells' own configurations: signoff/subtha.toml passes DRC, LVS, pex,
-subtha_settling and the planted layout fault (B42); signoff/comp_fine.toml
+subtha_settling and the planted layout fault (B53); signoff/comp_fine.toml
 passes DRC, LVS and pex and holds fine_decision on the extracted cell at -40
 and 85 C of every corner, 0.53 to 0.98 ns (B46). ladder_inl's operating point
 was found by ngspice's transient fallback for 4 of 40 samples in C2, whose

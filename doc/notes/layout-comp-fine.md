@@ -67,11 +67,13 @@ LVS matched from the first drawing. The DRC failures met and their fixes:
 
 | Check | Result |
 |---|---|
-| drc | 0 errors in the kit's KLayout deck and in Magic's full rules |
+| drc | 0 errors in the kit's KLayout deck sky130A_mr.drc and in Magic's full rules |
 | lvs | match |
 | pex | comp_fine.wiring_fF = 200 fF |
 | Area | comp_fine.area_um2 = 1832 um2 |
 | fine_decision | met at tt, ss and ff |
+
+The kit's other KLayout deck, sky130A.lydrc, run by hand on build/layout/comp_fine.gds and fine_pair.gds with FEOL set to true (B54, 2026-12-25), reports 40 items under licon.7 and 2 under licon.12 in each and nothing else; these were not examined.
 
 fine_decide holds two comparators at thresholds near both ends of the range, each deciding 1 mV after a 250 mV sample of the other sign. The extracted figures come from the Magic netlist with capacitance only. The schematic figures come from `signoff sim signoff/comp_fine.toml fine_decide --corner tt,ss,ff --schematic --out /tmp/cf/fd_sch`.
 

@@ -42,6 +42,8 @@ layout-subtha-gate-load.md gives the capacitances that Magic extracts on the gat
 
 bp leaves its lower capacitor on m3 down the left edge to the sampling and hold switches. OUTP runs on m1 along the follower's well tap, which takes the source strips, and on m2 up the left edge to the current-source rows. IBP leaves the source rows' gate bars on li to an m1 spine at each edge, and the spines meet on an m1 track above the top row. VDDA reaches the logic on m3 at x = ±8 um and VSS on m2 at x = ±31 um. The logic's outputs rise on m3 to the distribution tracks, which carry sample, hold and SPEED to both sides, clamp to the gate clamp and the VCM clamps within x = ±4.2 um, and equalb and boostb to the centre.
 
+The pulse resistor, a res_high_po_0p35 with a 14 um body, stands upright at the left end of the logic row. Each head holds one 0.19 x 2 um slot contact, which runs from the body's edge to 0.08 um short of the poly's end. The npc reaches 0.095 um past the poly, so it encloses each contact by 0.175 um, where licon.15 asks 0.1 um.
+
 The logic row holds 3.2 um of spare width after the delay chain, so that two more inverter stages fit before the nors without moving any m3 onto the VDDA drops. It also has 10 um free at its right end.
 
 ## Ports
@@ -66,11 +68,13 @@ The four estimated wire loads (cw_gp, cw_outp, cw_gn and cw_outn) were removed f
 
 | Check | Result |
 |---|---|
-| drc | 0 errors in the kit's KLayout deck and in Magic's full rules |
+| drc | 0 errors in the kit's KLayout deck sky130A_mr.drc and in Magic's full rules |
 | lvs | match |
 | pex | subtha.wiring_fF = 1331 fF |
 | Area | subtha.area_um2 = 6234 um2 |
 | faults | hold_vcm_via caught by lvs |
+
+sky130A_mr.drc does not code licon.15 (npc enclosure of a poly contact, 0.1 um), and Magic's rules did not report it on the resistor's heads. The kit's other KLayout deck, sky130A.lydrc, codes it. Run by hand on build/layout/subtha.gds with FEOL set to true (B54, 2026-12-25, 15 s), it reports no licon.15 or licon.8 item. It does report items under capm.10 (2746), m3.3ab (11), m4.5ab (11), licon.12 (5), capm.2b (5), capm.8 (4) and licon.7 (2); these were not examined.
 
 The spec check of that configuration needs the fine bank drawn (see layout-subtha-spec-verdict.md).
 
