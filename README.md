@@ -89,7 +89,10 @@ Run C15, `.ci/run` on a clean clone of commit 3f37a67 (the design as it
 stands with subtha_select and its row), 2026-12-24 06:41 to 07:57 UTC, ended
 in SIGNOFF OPEN with every failure on the pending list; CI wall time 4500 s
 (75 minutes). Its figures equal the earlier runs' where the benches are
-unchanged.
+unchanged. Run C16, `.ci/run` on a clean clone of cc08629 (2026-12-25, 09:14
+to 11:25 UTC), gave the same figures in 7813 s, past CI's 120-minute limit,
+on a machine whose runs each took 1.6 to 2 times their C15 time
+(doc/notes/channel-run-time.md).
 Runs B53 and B54 (2026-12-25) are of the drawn cells: B53 is `signoff run
 signoff/subtha.toml` (09:00 to 09:11 UTC, SIGNOFF PASS, spec check 659 s wall
 for its six points), B54 the kit's sky130A.lydrc run by hand on the three GDS

@@ -139,3 +139,35 @@ project.
   0.25 ns (320 s); fine_offset_lp sample 2 gave 1.0 mV with 0.5 ns and with
   0.25 ns, and 1.1 mV with 2 ns. The 0.5 ns step is converged and 2 ns is
   not, so the decks are back as in C2.
+
+## CI's wall time on a slower machine
+
+Run C16, `.ci/run` on a clean clone of cc08629 (2026-12-25, 09:14 to 11:25
+UTC), ended in SIGNOFF OPEN with every failure on the pending list and the
+same figures as C15. Its wall time was 7813 s (130 minutes), past CI's
+120-minute limit. The decks and their number were those of C15, which took
+4500 s on 2026-12-24. Every ngspice run held one core at about 100% (ps showed
+CPU time equal to elapsed time), and each took 1.6 to 2 times its CPU time in
+C15:
+
+| Bench (runs) | C15, CPU-minutes a run | C16, minutes a run |
+|---|---|---|
+| subtha_select (6) | 18 to 23 | 35 (211.7 in all) |
+| ramp80 (3) | 33 to 34 | 55 to 58 |
+| ramp20 (3) | 36 to 39 | 59 to 65 |
+| convert (7) | 6 to 9 | 10 to 16 |
+| sine20 (1) | 7 | 14 |
+
+Run alone on the otherwise idle machine afterwards, B55 (`signoff sim
+signoff/fletsub.toml subtha_step_ideal --corner tt`, 11:26 to 11:33 UTC) took
+433 s of user CPU, against 4.2 to 4.5 CPU-minutes in B40 on 2026-12-23, so the
+machine itself was slower, not the runs crowding one another.
+
+The C16 column is each run's time from its deck to its log in
+build/signoff/fletsub/spec. signoff/fletsub.toml's runs came to 915
+core-minutes, which on eight cores is 114 minutes; they took 117.6 minutes
+from the first deck to the last log, so a different order of the rows would
+save at most 3 minutes. The 12 minutes before them are the build, comp_fine's
+configuration and signoff/subtha.toml, whose six subtha_step_ideal runs take
+most of it. On a machine of C16's speed CI therefore needs less work, not a
+better order; on one of C15's it takes about 75 minutes.
