@@ -525,8 +525,7 @@ def resistor(lay, x, y0, length):
     lay.rect("psdm", x - 0.95, y0 - 0.775, x + 0.95, y1 + 0.775)
     # each slot contact runs from the body's edge to 0.08 um short of its poly end, so that the
     # npc around the poly (0.095 um beyond it) encloses the contact by 0.175 um (0.1 needed)
-    contacts = ((y0 + 0.08, y0 + head), (y1 - head, y1 - 0.08))
-    for (ya, yb), (ca, cb) in zip(((y0, y0 + head), (y1 - head, y1)), contacts):
+    for ya, yb, ca, cb in ((y0, y0 + head, y0 + 0.08, y0 + head), (y1 - head, y1, y1 - head, y1 - 0.08)):
         lay.rect("licon", x - 0.095, ca, x + 0.095, cb)
         lay.rect("li", x - 0.175, ya, x + 0.175, yb)
         cuts(lay, "mcon", x - 0.085, ya + 0.1, x + 0.085, yb - 0.1)
